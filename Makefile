@@ -1,0 +1,32 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all check signoff square gmid clean
+
+all: build/trim_latch.spice
+
+build/trim_latch.spice: rtl/trim_latch.sv logic/synth.tcl logic/netlist.py
+	$(PYTHON) logic/netlist.py $@
+
+# unit tests, every sign-off configuration, the open rows, and pytest's count again to close the log
+check: all
+	@mkdir -p build
+	@set -o pipefail; $(PYTHON) -m pytest -q 2>&1 | tee build/pytest.log; echo $$? > build/pytest.status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; echo $$status > build/signoff.status
+	@echo "signoff/pending:"; cat signoff/pending
+	@echo "pytest: $$(grep -oE '[0-9]+ passed' build/pytest.log | tail -1 | cut -d' ' -f1) passed, $$(grep -oE '[0-9]+ failed' build/pytest.log | tail -1 | cut -d' ' -f1 | grep . || echo 0) failed"
+	@test "$$(cat build/pytest.status)" = 0 && test "$$(cat build/signoff.status)" = 0
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# almpi with the square carrier at typical
+square: all
+	signoff sim signoff/almpi.toml square --corner typ
+
+gmid:
+	$(PYTHON) design/gmid.py
+
+clean:
+	rm -rf build

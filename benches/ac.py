@@ -1,0 +1,44 @@
+from benches import common, measure
+
+UNTRIMMED = 8
+LOSS_LIMIT_DB = 2.0
+PEAK_TOLERANCE = 0.06
+
+
+def main():
+    corner = common.corner_from_environment()
+    code, peaks = common.search_code(corner)
+    for searched, frequency in sorted(peaks.items()):
+        print(f"search code {searched:2d}: peak {frequency / 1e6:.4f} MHz")
+
+    # CORNER RUNS
+    # vcm with the attenuator unloaded, then loaded as in service
+    lines = ["alterparam source_ohms=1e12", "reset", "op", "let level=v(vcm)", 'echo "vcm_free $&level"',
+             "alterparam source_ohms=150", "reset", "op", "let level=v(vcm)", 'echo "vcm_loaded $&level"']
+    for name, value in (("untrimmed", UNTRIMMED), ("held", code)):
+        lines += [f"alterparam code={value}", "reset", "ac dec 100 1meg 20meg",
+                  "let gain=db((v(outp)-v(outn))/(v(xp)-v(xn)))", f"wrdata {name}.txt gain"]
+    deck = common.ac_circuit(corner.header, corner.netlist, "{vdd}", "{vddd}")
+    deck += ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    log = common.run(deck, corner.folder, "corner")
+
+    # FIGURES
+    shift = 1000 * (common.echoed(log, "vcm_loaded") - common.echoed(log, "vcm_free"))
+    freq, gain = measure.read_table(corner.folder / "untrimmed.txt", 1)
+    _, peak_untrimmed = measure.peak(freq, gain)
+    freq, gain = measure.read_table(corner.folder / "held.txt", 1)
+    peak_hz, peak_db = measure.peak(freq, gain)
+    loss_trim = -peak_db
+    passed = abs(peak_hz / common.TARGET_HZ - 1) <= PEAK_TOLERANCE and loss_trim <= LOSS_LIMIT_DB
+    print(f"code = {code}")
+    print(f"peak_mhz = {peak_hz / 1e6:.5f}")
+    print(f"loss_db = {-peak_untrimmed:.4f}")
+    print(f"loss_trim_db = {loss_trim:.4f}")
+    print(f"atten12_db = {peak_db - measure.gain_at(freq, gain, 12e6):.4f}")
+    print(f"atten8_db = {peak_db - measure.gain_at(freq, gain, 8e6):.4f}")
+    print(f"vcm_shift_mv = {shift:.3f}")
+    print(f"pass = {int(passed)}")
+
+
+if __name__ == "__main__":
+    main()

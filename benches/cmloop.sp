@@ -1,0 +1,142 @@
+* almpi common-mode loops, each broken at cmc between its cmfb and the unit loads
+
+* SUPPLY AND BIAS
+VA vdda 0 {vdd}
+VH high 0 {vddd}
+XB vbn vbp vcm 0 0 0 high vdda 0 bias
+
+* Every loop holds the units that drive its node, the units and sense inputs that load it, its ladder
+* capacitor and its wire loads. Inputs from other nodes sit at vcm, and loading units write into held outputs.
+
+* 1
+XC1_1 v1p v1n vcm cmc1_fb vbn vdda 0 cmfb
+VINJ1 cmc1_g cmc1_fb dc 0 ac 0
+X1IN1 vcm vcm v1p v1n cmc1_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X1IN2 vcm vcm v1p v1n cmc1_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X1S1 v1n v1p v1p v1n cmc1_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X1B11 vcm vcm v1p v1n cmc1_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X1B12 vcm vcm v1p v1n cmc1_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X1B13 vcm vcm v1p v1n cmc1_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X1B14 vcm vcm v1p v1n cmc1_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X1B15 vcm vcm v1p v1n cmc1_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X1A11 v1p v1n held1p held1n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+X1A12 v1p v1n held1p held1n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+X1A13 v1p v1n held1p held1n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+X1A14 v1p v1n held1p held1n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+VH1P held1p vcm 0
+VH1N held1n vcm 0
+XC1 v1p v1n cap_cmim w=47.9u l=47.9u
+XW1P v1p 0 cparasitic c=40f
+XW1N v1n 0 cparasitic c=40f
+
+* L
+XCl_1 lp ln vcm cmcl_fb vbn vdda 0 cmfb
+XCl_2 lp ln vcm cmcl_fb vbn vdda 0 cmfb
+VINJl cmcl_g cmcl_fb dc 0 ac 0
+XlA11 vcm vcm lp ln cmcl_g vbn vbp 0 0 0 high vdda 0 gm_unit
+XlA12 vcm vcm lp ln cmcl_g vbn vbp 0 0 0 high vdda 0 gm_unit
+XlA13 vcm vcm lp ln cmcl_g vbn vbp 0 0 0 high vdda 0 gm_unit
+XlA14 vcm vcm lp ln cmcl_g vbn vbp 0 0 0 high vdda 0 gm_unit
+XlA21 vcm vcm lp ln cmcl_g vbn vbp 0 0 0 high vdda 0 gm_unit
+XlA22 vcm vcm lp ln cmcl_g vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB11 ln lp heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB12 ln lp heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB13 ln lp heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB14 ln lp heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB15 ln lp heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB21 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB22 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB23 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB24 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB25 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB26 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB27 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB28 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB29 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+XlB210 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+VHlP heldlp vcm 0
+VHlN heldln vcm 0
+XCL lp ln cap_cmim w=51.1u l=51.1u
+XWlP lp 0 cparasitic c=40f
+XWlN ln 0 cparasitic c=40f
+
+* 2
+XC2_1 v2p v2n vcm cmc2_fb vbn vdda 0 cmfb
+XC2_2 v2p v2n vcm cmc2_fb vbn vdda 0 cmfb
+XC2_3 v2p v2n vcm cmc2_fb vbn vdda 0 cmfb
+XC2_4 v2p v2n vcm cmc2_fb vbn vdda 0 cmfb
+VINJ2 cmc2_g cmc2_fb dc 0 ac 0
+X2B21 vcm vcm v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2B22 vcm vcm v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2B23 vcm vcm v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2B24 vcm vcm v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2B25 vcm vcm v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2B26 vcm vcm v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2B27 vcm vcm v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2B28 vcm vcm v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2B29 vcm vcm v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2B210 vcm vcm v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2L1 v2n v2p v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2L2 v2n v2p v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2L3 v2n v2p v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2L4 v2n v2p v2p v2n cmc2_g vbn vbp 0 0 0 high vdda 0 gm_unit
+X2A21 v2n v2p held2p held2n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+X2A22 v2n v2p held2p held2n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
+VH2P held2p vcm 0
+VH2N held2n vcm 0
+XC2 v2p v2n cap_cmim w=63.5u l=63.5u
+XLP v2p 0 cap_cmim w=25.8u l=25.8u
+XLN v2n 0 cap_cmim w=25.8u l=25.8u
+XW2P v2p 0 cparasitic c=40f
+XW2N v2n 0 cparasitic c=40f
+
+.control
+set num_threads=1
+* one injection at a time, because the loops share vcm
+alter vinj1 ac=1
+ac dec 40 10k 2g
+alter vinj1 ac=0
+let gain=-v(cmc1_fb)/v(cmc1_g)
+let level=db(gain)
+let phase=180/pi*cph(gain)
+meas ac cross when level=0 fall=1
+meas ac turn find phase at=$&cross
+let pm1_deg=180+turn
+* a loop whose low-frequency gain is not negative feedback reads as -180
+if abs(phase[0]) > 90
+  let pm1_deg=-180
+end
+let dc1_db=level[0]
+print dc1_db pm1_deg
+alter vinjl ac=1
+ac dec 40 10k 2g
+alter vinjl ac=0
+let gain=-v(cmcl_fb)/v(cmcl_g)
+let level=db(gain)
+let phase=180/pi*cph(gain)
+meas ac cross when level=0 fall=1
+meas ac turn find phase at=$&cross
+let pml_deg=180+turn
+* a loop whose low-frequency gain is not negative feedback reads as -180
+if abs(phase[0]) > 90
+  let pml_deg=-180
+end
+let dcl_db=level[0]
+print dcl_db pml_deg
+alter vinj2 ac=1
+ac dec 40 10k 2g
+alter vinj2 ac=0
+let gain=-v(cmc2_fb)/v(cmc2_g)
+let level=db(gain)
+let phase=180/pi*cph(gain)
+meas ac cross when level=0 fall=1
+meas ac turn find phase at=$&cross
+let pm2_deg=180+turn
+* a loop whose low-frequency gain is not negative feedback reads as -180
+if abs(phase[0]) > 90
+  let pm2_deg=-180
+end
+let dc2_db=level[0]
+print dc2_db pm2_deg
+.endc
+.end

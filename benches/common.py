@@ -1,0 +1,158 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from benches import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_HZ = 4.0e6
+SEARCH_TEMP = 27
+SEARCH_VDD = 1.2
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                    r"unable to open|undefined parameter|could not find|too (few|many) parameters")
+
+
+# SIGNOFF ENVIRONMENT
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vddd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str
+
+
+def corner_from_environment():
+    """The corner that signoff passes to a command bench. A missing variable is an error."""
+    try:
+        values = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("corner", "vdd", "vddd", "temp", "header", "netlist", "dir")}
+    except KeyError as missing:
+        raise SystemExit(f"{missing.args[0]} is not set: run this bench through signoff") from None
+    return Corner(values["corner"], float(values["vdd"]), float(values["vddd"]), float(values["temp"]),
+                  Path(values["header"]), Path(values["netlist"]), Path(values["dir"]), os.environ.get("SIGNOFF_SEED", ""))
+
+
+def search_header(corner):
+    """The corner's header at 27 C and 1.2 V, with mismatch sections swapped for the plain ones."""
+    text = corner.header.read_text()
+    if not re.search(r"(?m)^\.temp ", text) or not re.search(r"(?m)^\.param vdd=", text):
+        raise SystemExit(f"{corner.header} has no .temp or .param vdd line")
+    text = re.sub(r"(?m)^(\.lib \S+ \w+?)_mismatch\s*$", r"\1", text)
+    text = re.sub(r"(?m)^\.temp .*$", f".temp {SEARCH_TEMP}", text)
+    text = re.sub(r"(?m)^\.param (vdd|vddd)=.*$", rf".param \1={SEARCH_VDD}", text)
+    path = corner.folder / "search_header.spice"
+    path.write_text(text)
+    return path
+
+
+# NGSPICE
+
+def run(deck, folder, name):
+    """Run one ngspice deck and return its log. Any error line or a non-zero exit stops the bench."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = ERRORS.search(text)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SystemExit(f"ngspice failed in {path.name}: {reason}; see {log}")
+    return text
+
+
+def echoed(log, name):
+    """The number that a deck printed with echo "NAME value"; exactly one such line must exist."""
+    found = re.findall(rf"(?m)^{re.escape(name)} (\S+)\s*$", log)
+    if len(found) != 1:
+        raise SystemExit(f"expected one line '{name} value' in the ngspice log, found {len(found)}")
+    return float(found[0])
+
+
+def code_bits(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code} is outside 0 to 15")
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+# AC NETLIST
+
+def ac_circuit(header, netlist, vdda, vddd):
+    """Attenuator, bias, trim latch and filter, driven at the buffer outputs.
+
+    Both buffer outputs sit at vddd/2, their mean in service, so the attenuator pulls the same
+    current from vcm as it does with the square carrier and x carries no differential DC.
+    """
+    return f"""* almpi small-signal
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/cells/gyrator.spice"
+.include "{ROOT}/cells/filter.spice"
+.param vdda_volts={vdda} vddd_volts={vddd} code=8 source_ohms=150
+.param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
+.param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
+
+* SUPPLIES
+VA vdda 0 {{vdda_volts}}
+VD vddd 0 {{vddd_volts}}
+
+* CARRIER DRIVE
+* the buffers' output resistance, with the differential test signal on top of vddd/2
+VP dps 0 dc {{vddd_volts/2}} ac 0.5
+VN dns 0 dc {{vddd_volts/2}} ac 0.5 180
+RP dps dp {{source_ohms}}
+RN dns dn {{source_ohms}}
+
+* TRIM PINS
+* transparent latch, so the pin code reaches the trim at DC
+VRST rst_pin 0 {{vddd_volts}}
+VLOAD load_pin 0 {{vddd_volts}}
+V0 code0_pin 0 {{vddd_volts*bit0}}
+V1 code1_pin 0 {{vddd_volts*bit1}}
+V2 code2_pin 0 {{vddd_volts*bit2}}
+V3 code3_pin 0 {{vddd_volts*bit3}}
+RRST rst_pin rst_n 1k
+RLOAD load_pin trim_load 1k
+R0 code0_pin code0 1k
+R1 code1_pin code1 1k
+R2 code2_pin code2 1k
+R3 code3_pin code3 1k
+
+* DEVICE UNDER TEST
+XA dp dn xp xn vcm 0 atten
+XT rst_n trim_load code0 code1 code2 code3 t0 t1 t2 t3 vddd 0 trim_latch
+XB vbn vbp vcm t0 t1 t2 t3 vdda 0 bias
+XF xp xn outp outn vcm vbn vbp t0 t1 t2 t3 vdda 0 filter
+
+* COIL-DRIVER INPUT
+XLP outp 0 cap_cmim w=25.8u l=25.8u
+XLN outn 0 cap_cmim w=25.8u l=25.8u
+"""
+
+
+def peak_of_codes(header, netlist, folder, codes, start=2.5e6, stop=6.5e6):
+    """Peak frequency for each code, from one ngspice run at the header's corner."""
+    lines = []
+    for code in codes:
+        lines += [f"alterparam code={code}", "reset", f"ac dec 400 {start:g} {stop:g}",
+                  "let gain=db((v(outp)-v(outn))/(v(xp)-v(xn)))", f"wrdata code{code}.txt gain"]
+    deck = ac_circuit(header, netlist, SEARCH_VDD, SEARCH_VDD) + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    run(deck, folder, "search")
+    peaks = {}
+    for code in codes:
+        freq, gain = measure.read_table(Path(folder) / f"code{code}.txt", 1)
+        peaks[code] = measure.peak(freq, gain)[0]
+    return peaks
+
+
+def search_code(corner):
+    """The code whose peak is nearest 4.00 MHz at the corner's process, 27 C and 1.2 V."""
+    peaks = peak_of_codes(search_header(corner), corner.netlist, corner.folder, range(16))
+    return measure.nearest_code(peaks, TARGET_HZ), peaks

@@ -1,0 +1,109 @@
+import numpy as np
+
+from benches import common, measure
+
+PERIOD = 1 / common.TARGET_HZ
+SETTLE = 3e-6
+PERIODS = 8
+HARMONICS = 11
+LOAD_FALLS = 0.6e-6
+
+
+def transient(corner, code):
+    bits = common.code_bits(code)
+    pins = "\n".join(f"V{bit} code{bit}_pin 0 {{vddd*{level}}}\nR{bit} code{bit}_pin code{bit} 1k" for bit, level in enumerate(bits))
+    stop = SETTLE + PERIODS * PERIOD
+    return f"""* almpi with the square carrier
+.include "{corner.header}"
+.include "{corner.netlist}"
+.include "{common.ROOT}/cells/gyrator.spice"
+.include "{common.ROOT}/cells/filter.spice"
+.include "{common.ROOT}/cells/almpi.spice"
+
+* SUPPLIES
+VA vdda 0 {{vdd}}
+VD vddd 0 {{vddd}}
+
+* CARRIER
+* antiphase square with 1 ns edges through the pin's source resistance
+VCP carrier_p_src 0 pulse(0 {{vddd}} 0 1n 1n 124n {PERIOD:.6g})
+VCN carrier_n_src 0 pulse({{vddd}} 0 0 1n 1n 124n {PERIOD:.6g})
+RCP carrier_p_src carrier_p 100
+RCN carrier_n_src carrier_n 100
+
+* TRIM PINS
+* reset for 50 ns, then the latch is loaded and closes at {LOAD_FALLS * 1e6:g} us
+{pins}
+VRST rst_src 0 pwl(0 0 50n 0 51n {{vddd}})
+VLOAD load_src 0 pwl(0 {{vddd}} {LOAD_FALLS:.6g} {{vddd}} {LOAD_FALLS + 1e-9:.6g} 0)
+RRST rst_src rst_n 1k
+RLOAD load_src trim_load 1k
+
+* DEVICE UNDER TEST
+XDUT carrier_p carrier_n code0 code1 code2 code3 trim_load rst_n outp outn vdda vddd 0 almpi
+
+* COIL-DRIVER INPUT
+XLP outp 0 cap_cmim w=25.8u l=25.8u
+XLN outn 0 cap_cmim w=25.8u l=25.8u
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcm) i(va)
+tran 0.5n {stop:.6g} 0 1n
+let out=v(outp)-v(outn)
+let x=v(xdut.xp)-v(xdut.xn)
+let supply=-i(va)
+let level=v(xdut.vcm)
+wrdata wave.txt out x supply level
+.endc
+.end
+"""
+
+
+def free_vcm(corner, code):
+    """vcm of the bias alone, with the held code and no attenuator current."""
+    bits = common.code_bits(code)
+    deck = f"""* almpi bias alone
+.include "{corner.header}"
+.include "{corner.netlist}"
+VA vdda 0 {{vdd}}
+{chr(10).join(f"VT{bit} t{bit} 0 {{vddd*{level}}}" for bit, level in enumerate(bits))}
+XB vbn vbp vcm t0 t1 t2 t3 vdda 0 bias
+.control
+set num_threads=1
+op
+let level=v(vcm)
+echo "vcm_free $&level"
+.endc
+.end
+"""
+    return common.echoed(common.run(deck, corner.folder, "bias"), "vcm_free")
+
+
+def main():
+    corner = common.corner_from_environment()
+    code, _ = common.search_code(corner)
+    common.run(transient(corner, code), corner.folder, "square")
+    time, out, x, supply, level = measure.read_table(corner.folder / "wave.txt", 4)
+
+    # SPECTRA
+    out_h = measure.harmonics(time, out, common.TARGET_HZ, PERIODS, HARMONICS)
+    x_h = measure.harmonics(time, x, common.TARGET_HZ, PERIODS, HARMONICS)
+    rejection = 20 * np.log10(x_h[2] / x_h[0]) - 20 * np.log10(out_h[2] / out_h[0])
+
+    # SUPPLY AND VCM OVER THE SAME WHOLE PERIODS
+    window = time >= time[-1] - PERIODS * PERIOD
+    span = time[window][-1] - time[window][0]
+    current = np.trapezoid(supply[window], time[window]) / span
+    vcm = np.trapezoid(level[window], time[window]) / span
+
+    print(f"code = {code}")
+    print(f"vout_mv = {1000 * out_h[0]:.4f}")
+    print(f"thd_dbc = {measure.thd_dbc(out_h):.4f}")
+    print(f"h3_rej_db = {rejection:.4f}")
+    print(f"power_mw = {1000 * current * corner.vdd:.5f}")
+    print(f"vcm_shift_mv = {1000 * (vcm - free_vcm(corner, code)):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,32 @@
+.subckt filter xp xn outp outn vcm vbn vbp t0 t1 t2 t3 vdd vss
+
+* GM_IN, +2 UNITS
+XIN1 xp xn v1p v1n cm1 vbn vbp t0 t1 t2 t3 vdd vss gm_unit
+XIN2 xp xn v1p v1n cm1 vbn vbp t0 t1 t2 t3 vdd vss gm_unit
+
+* GM_S, NODE 1 TERMINATION
+XS1 v1n v1p v1p v1n cm1 vbn vbp t0 t1 t2 t3 vdd vss gm_unit
+
+* GM_L, NODE 2 TERMINATION
+XL1 outn outp outp outn cm2 vbn vbp t0 t1 t2 t3 vdd vss gm_unit
+XL2 outn outp outp outn cm2 vbn vbp t0 t1 t2 t3 vdd vss gm_unit
+XL3 outn outp outp outn cm2 vbn vbp t0 t1 t2 t3 vdd vss gm_unit
+XL4 outn outp outp outn cm2 vbn vbp t0 t1 t2 t3 vdd vss gm_unit
+
+* GYRATOR
+XG v1p v1n outp outn lp ln vcm vbn vbp t0 t1 t2 t3 cm1 cm2 vdd vss gyrator
+
+* LADDER CAPACITORS
+* floating, so each counts once in the differential mode; C2 is short by half the 1 pF a side load
+XC1 v1p v1n cap_cmim w=47.9u l=47.9u
+XCL lp ln cap_cmim w=51.1u l=51.1u
+XC2 outp outn cap_cmim w=63.5u l=63.5u
+
+* WIRE LOADS
+XW1 v1p vss cparasitic c=40f
+XW2 v1n vss cparasitic c=40f
+XW3 outp vss cparasitic c=40f
+XW4 outn vss cparasitic c=40f
+XW5 cm1 vss cparasitic c=15f
+XW6 cm2 vss cparasitic c=20f
+.ends filter
