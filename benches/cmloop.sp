@@ -25,7 +25,7 @@ X1A13 v1p v1n held1p held1n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
 X1A14 v1p v1n held1p held1n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
 VH1P held1p vcm 0
 VH1N held1n vcm 0
-XC1 v1p v1n cap_cmim w=47.9u l=47.9u
+XC1 v1p v1n cap_cmim w=42.7u l=42.7u
 XW1P v1p 0 cparasitic c=40f
 XW1N v1n 0 cparasitic c=40f
 
@@ -56,7 +56,7 @@ XlB29 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
 XlB210 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
 VHlP heldlp vcm 0
 VHlN heldln vcm 0
-XCL lp ln cap_cmim w=51.1u l=51.1u
+XCL lp ln cap_cmim w=45.6u l=45.6u
 XWlP lp 0 cparasitic c=40f
 XWlN ln 0 cparasitic c=40f
 
@@ -84,7 +84,7 @@ X2A21 v2n v2p held2p held2n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
 X2A22 v2n v2p held2p held2n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
 VH2P held2p vcm 0
 VH2N held2n vcm 0
-XC2 v2p v2n cap_cmim w=63.5u l=63.5u
+XC2 v2p v2n cap_cmim w=56.6u l=56.6u
 XLP v2p 0 cap_cmim w=25.8u l=25.8u
 XLN v2n 0 cap_cmim w=25.8u l=25.8u
 XW2P v2p 0 cparasitic c=40f

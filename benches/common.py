@@ -8,6 +8,9 @@ from benches import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 4.0e6
+# The peak falls about 5.7 % from 27 C to 125 C and rises about 1.5 % at -40 C with the code held,
+# so the search at 27 C aims 1.5 % high to centre that drift in the specification's window.
+SEARCH_TARGET_HZ = 4.06e6
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -137,11 +140,11 @@ XLN outn 0 cap_cmim w=25.8u l=25.8u
 """
 
 
-def peak_of_codes(header, netlist, folder, codes, start=2.5e6, stop=6.5e6):
+def peak_of_codes(header, netlist, folder, codes, start=1.5e6, stop=7e6):
     """Peak frequency for each code, from one ngspice run at the header's corner."""
     lines = []
     for code in codes:
-        lines += [f"alterparam code={code}", "reset", f"ac dec 400 {start:g} {stop:g}",
+        lines += [f"alterparam code={code}", "reset", f"ac dec 300 {start:g} {stop:g}",
                   "let gain=db((v(outp)-v(outn))/(v(xp)-v(xn)))", f"wrdata code{code}.txt gain"]
     deck = ac_circuit(header, netlist, SEARCH_VDD, SEARCH_VDD) + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
     run(deck, folder, "search")
@@ -153,6 +156,6 @@ def peak_of_codes(header, netlist, folder, codes, start=2.5e6, stop=6.5e6):
 
 
 def search_code(corner):
-    """The code whose peak is nearest 4.00 MHz at the corner's process, 27 C and 1.2 V."""
+    """The code whose peak is nearest the search target at the corner's process, 27 C and 1.2 V."""
     peaks = peak_of_codes(search_header(corner), corner.netlist, corner.folder, range(16))
-    return measure.nearest_code(peaks, TARGET_HZ), peaks
+    return measure.nearest_code(peaks, SEARCH_TARGET_HZ), peaks

@@ -23,7 +23,10 @@ def main():
     print(f"high_pct = {high:.3f}")
     print(f"step_pct = {step:.3f}")
     print(f"step_local_pct = {step_local:.3f}")
-    print(f"phase_max_deg = {np.max(np.abs(np.degrees(np.angle(gm)))):.4f}")
+    # the input RC lags every unit on purpose, so the spread over codes is what the trim adds
+    phase = np.degrees(np.angle(gm))
+    print(f"phase_max_deg = {np.max(np.abs(phase)):.4f}")
+    print(f"phase_spread_deg = {np.ptp(phase):.4f}")
 
 
 if __name__ == "__main__":

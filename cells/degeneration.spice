@@ -6,22 +6,22 @@ XR1 a c1 vss rppd w=0.5u l=42.0u
 XR2 c3 b vss rppd w=0.5u l=42.0u
 
 * CENTRE SEGMENTS
-* c1 -1.6k- m -0.1k- c2 -3.12k- c3; bit 0 shorts c1 to c2, bit 1 shorts m to c3
-* the shared 0.1 kohm makes bits 0 and 1 together add exactly three steps of conductance, not more
+* c1 -1.69k- m -0.13k- c2 -3.33k- c3; bit 0 shorts c1 to c2, bit 1 shorts m to c3
+* the shared 0.13 kohm makes bits 0 and 1 together add exactly three steps of conductance, not more
 * the centre straddles the virtual ground, so wide switches and their junctions cost no phase
-XR3 c1 m vss rppd w=1u l=6.02u
-XR4 m c2 vss rppd w=2u l=0.51u
-XR5 c2 c3 vss rppd w=1u l=12.03u
-XM1 c1 t0 c2 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u
-XM2 m t1 c3 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=26.8u pd=26.8u
+XR3 c1 m vss rppd w=1u l=6.39u
+XR4 m c2 vss rppd w=2u l=0.73u
+XR5 c2 c3 vss rppd w=1u l=12.82u
+XM1 c1 t0 c2 vss sg13_lv_nmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=80.4u pd=80.4u
+XM2 m t1 c3 vss sg13_lv_nmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=80.4u pd=80.4u
 
 * PARALLEL LEGS
 * bits 2 and 3 add 4 and 8 steps of conductance across the whole network
 * a switch at each end lets an open leg float, so its capacitance leaves the source nodes
 XM3 a t2 l2a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XR6 l2a l2b vss rppd w=0.5u l=643u
+XR6 l2a l2b vss rppd w=0.5u l=600.3u
 XM4 l2b t2 b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM5 a t3 l3a vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XR7 l3a l3b vss rppd w=0.5u l=320.6u
+XR7 l3a l3b vss rppd w=0.5u l=299.3u
 XM6 l3b t3 b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends degeneration

@@ -18,9 +18,9 @@ XG v1p v1n outp outn lp ln vcm vbn vbp t0 t1 t2 t3 cm1 cm2 vdd vss gyrator
 
 * LADDER CAPACITORS
 * floating, so each counts once in the differential mode; C2 is short by half the 1 pF a side load
-XC1 v1p v1n cap_cmim w=47.9u l=47.9u
-XCL lp ln cap_cmim w=51.1u l=51.1u
-XC2 outp outn cap_cmim w=63.5u l=63.5u
+XC1 v1p v1n cap_cmim w=42.7u l=42.7u
+XCL lp ln cap_cmim w=45.6u l=45.6u
+XC2 outp outn cap_cmim w=56.6u l=56.6u
 
 * WIRE LOADS
 XW1 v1p vss cparasitic c=40f

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand arithmetic. A second
+reading of the plan and the specification added four cases later. Each case below failed the plan
+as it stood. The table keeps the failing case, how much it mattered, what was changed, and the
+test or run that now covers it. Figures quoted here come from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A binary trim of the degeneration alone cannot reach ±20 % of gm in steps under 3 %:
+       the pair's own 2/gm stays fixed, so the lowest step comes out at 3.4 to 3.6 %.
+     - Blocks the trim rows
+     - The bias reference carries a copy of the trimmed degeneration, so 2/gm of every pair
+       follows the code. Range and steps are taken against the mean of codes 0111 and 1000, and
+       the bench also prints the step against the lower code of each pair.
+     - ``trim`` bench: ``low_pct``, ``high_pct``, ``step_pct`` at every corner,
+       ``step_local_pct`` printed
+   * - Long rppd trim legs put their capacitance on the pair's source nodes and give each unit
+       phase lead, worth about 1 dB of loss per degree.
+     - Blocks loss, 12 MHz and model rows
+     - The two low bits are series segments at the centre of the degeneration, where the
+       differential swing is near zero. Only bits 2 and 3 are parallel legs (about 150 and
+       300 kohm), switched at both ends so an open leg floats. The spread of unit phase over the
+       codes is printed; a deliberate input lag is added on top (see the output conductance row).
+     - ``trim`` bench: ``phase_spread_deg``; ``ac`` bench: ``loss_db`` and ``loss_trim_db``
+   * - The loss budget counted output conductance on node L only; nodes 1 and 2 add as much,
+       and more at 125 C.
+     - Blocks the loss row at slow
+     - No cascode fits in 1.08 V, and the NMOS pair's own gain keeps a unit near 1.2 uS. Each
+       unit has an rppd and MIM lag network ahead of its pair, which cancels the loss of the
+       output conductance. Being passive, the lag follows the ladder when the code changes.
+       The PMOS loads are 4 um long and vcm sits lower at 125 C to keep them out of triode.
+     - ``ac`` bench: ``loss_db`` at every corner
+   * - The 12 MHz budget ignored where the trimmed peak sits and the loss at the peak.
+     - Blocks the 12 MHz row at fast
+     - The ac bench prints the loss at the held code beside ``atten12_db``.
+     - ``ac`` bench: ``atten12_db``, ``loss_trim_db`` at every corner
+   * - Trimming each mismatch sample with its own draw is not holding the slow corner's code,
+       and it costs 17 AC runs a sample.
+     - Blocks the mismatch row as written
+     - Every sample searches on the nominal slow models (the header's mismatch sections swapped
+       for the plain ones) at 27 C and 1.2 V and holds that code.
+     - ``ac`` bench, ``mismatch_yield`` row, 40 samples at slow_cold
+   * - A vcm that only tracks Vgs starves the tails at 125 C, where constant-gm current is
+       highest.
+     - Costs THD and loss margin at slow
+     - Headroom was set with each device's Vdsat at its own temperature. The tails now run at the
+       pair's current density (Vdsat 0.10 to 0.16 V), and vcm is one Vgs plus a drop set by the
+       core's gm R, through two copies of the trimmed reference so it does not move with the code.
+     - ``ac`` and ``square`` benches at slow and slow_cold
+   * - Unit HD3 of -50 dBc does not hold at -40 C with the planned current.
+     - Costs stretch margin
+     - Budget of -47 dBc a unit and -40 dBc overall, with no extra current.
+     - ``square`` bench: ``thd_dbc`` at every corner, stretch row ``thd_stretch``
+   * - AC benches with one carrier high and one low put 118 mV of differential DC on x.
+     - Minor
+     - The ac bench drives both buffer outputs at vddd/2, their mean in service, through the
+       buffers' output resistance, so x carries no differential DC (see also the vcm row below).
+     - ``ac`` bench set-up
+   * - C2 is floating, so the 1 pF a side load counts as half its value; subtracting all of it
+       leaves C2 6.7 % short.
+     - Minor
+     - C2 is reduced by half the per-side load, and all three ladder capacitors were then set
+       from the simulated peak.
+     - ``ac`` bench: ``peak_mhz``
+   * - A bias that never starts passes the start-up row, because the settled current of a dead
+       core is its own final value.
+     - Blocks a real start-up check
+     - The bench solves a second copy of the bias on a steady supply for the live point, checks
+       that current against a fixed window (15 to 80 uA), and reads 1000 us if the ramped copy
+       does not reach it within 2 %.
+     - ``startup`` bench, ``bias_startup`` row at both ramps and every corner
+   * - No run puts the extracted gyrator into the filter, so the peak row can pass on
+       schematics.
+     - Blocks the peak row as specified
+     - Not built yet. The gyrator layout, its own configuration of kind analog with DRC and
+       LVS, and an ac run with its extracted netlist are on the pending list.
+     - ``signoff/pending``
+   * - AC benches with both carriers high push current into vcm, so a vcm that sources poorly
+       passes in AC and sags in service.
+     - Hides a headroom fault
+     - The ac bench drives the attenuator at vddd/2, as in service. Both the ac and the square
+       bench print ``vcm_shift_mv`` (loaded against unloaded vcm), and a row of the project's own
+       holds it within ±10 mV.
+     - ``ac`` and ``square`` benches, ``vcm_held_ac`` and ``vcm_held_square`` rows
+   * - The drawn gyrator would leave out the common-mode feedback of transconductor B, whose
+       loads take cm1 and cm2 from loops outside it.
+     - Blocks the layout as specified
+     - All three common-mode loops now sit in the gyrator subcircuit, and cm1 and cm2 come out
+       for gm_in, gm_s and gm_L. The layout itself is not built yet.
+     - ``cmloop`` bench; layout on ``signoff/pending``
