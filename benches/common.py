@@ -13,8 +13,10 @@ TARGET_HZ = 4.0e6
 SEARCH_TARGET_HZ = 4.06e6
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
+# a missing vector is only a warning in ngspice, and the run goes on with nothing in its place
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                    r"unable to open|undefined parameter|could not find|too (few|many) parameters")
+                    r"unable to open|undefined parameter|could not find|too (few|many) parameters|"
+                    r"warning from checkvalid|no such vector")
 
 
 # SIGNOFF ENVIRONMENT

@@ -6,7 +6,7 @@ XR1 dp xp vss rppd w=0.5u l=393.6u
 XR2 dn xn vss rppd w=0.5u l=393.6u
 
 * SHUNT ARMS
-* 29.6 kohm against 200 kohm (0.129) makes up for the filter's loss at the held code and sets 150 mV at typical
-XR3 xp vcm vss rppd w=0.5u l=58.05u
-XR4 xn vcm vss rppd w=0.5u l=58.05u
+* 26 kohm against 200 kohm (0.115) sets 150 mV at typical with the code held
+XR3 xp vcm vss rppd w=0.5u l=50.9u
+XR4 xn vcm vss rppd w=0.5u l=50.9u
 .ends atten

@@ -2,18 +2,20 @@
 
 * SENSE PAIRS
 * gates only on the signal node, so the sense adds no differential load
-* gm/ID about 12 at 1.25 uA a device (design/gmid/nmos.csv, L = 1 um), linear over the 75 mV swing
-XM1 vdd outp tail1 vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM2 cmc vcm tail1 vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM3 vdd outn tail2 vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4 cmc vcm tail2 vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* long and near strong inversion (2.5 uA a device, W/L = 1/3), so the loop crosses over below the cmc pole
+* with room for the tails at 125 C
+* a weak-inversion pair would compress the 75 mV swing into common mode at twice the carrier
+XM1 vdd outp tail1 vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2 cmc vcm tail1 vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM3 vdd outn tail2 vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4 cmc vcm tail2 vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TAILS
-* 2.5 uA each, 0.94 times the bias replica (5 um, 2.65 uA at typical)
-XM5 tail1 vbn vss vss sg13_lv_nmos w=4.7u l=1u ng=1 as=1.6p ad=1.6p ps=10.08u pd=10.08u
-XM6 tail2 vbn vss vss sg13_lv_nmos w=4.7u l=1u ng=1 as=1.6p ad=1.6p ps=10.08u pd=10.08u
+* 5 uA each, 1.9 times the bias reference (10 um / 2 um, 2.65 uA at typical)
+XM5 tail1 vbn vss vss sg13_lv_nmos w=18.8u l=2u ng=2 as=3.57p ad=3.57p ps=22.66u pd=22.66u
+XM6 tail2 vbn vss vss sg13_lv_nmos w=18.8u l=2u ng=2 as=3.57p ad=3.57p ps=22.66u pd=22.66u
 
 * OUTPUT DIODE
-* sets cmc for the unit loads' common-mode part (1.5 um / 1 um each), so that at balance each carries the 2 uA the fixed part leaves
-XM7 cmc cmc vdd vdd sg13_lv_pmos w=1.9u l=1u ng=1 as=0.65p ad=0.65p ps=4.48u pd=4.48u
+* sets cmc for the unit loads' common-mode part (3 um / 1 um each), so that at balance each carries the 3.8 uA the fixed part leaves
+XM7 cmc cmc vdd vdd sg13_lv_pmos w=3.9u l=1u ng=1 as=1.33p ad=1.33p ps=8.48u pd=8.48u
 .ends cmfb

@@ -19,9 +19,9 @@ XM2 m t1 c3 vss sg13_lv_nmos w=60u l=0.13u ng=12 as=10.2p ad=10.2p ps=80.4u pd=8
 * bits 2 and 3 add 4 and 8 steps of conductance across the whole network
 * a switch at each end lets an open leg float, so its capacitance leaves the source nodes
 XM3 a t2 l2a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XR6 l2a l2b vss rppd w=0.5u l=600.3u
+XR6 l2a l2b vss rppd w=0.5u l=609.3u
 XM4 l2b t2 b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM5 a t3 l3a vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XR7 l3a l3b vss rppd w=0.5u l=299.3u
+XR7 l3a l3b vss rppd w=0.5u l=303.8u
 XM6 l3b t3 b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends degeneration

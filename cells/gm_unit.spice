@@ -13,19 +13,19 @@ XM1 outn gp s1 vss sg13_lv_nmos w=12u l=1u ng=2 as=2.28p ad=2.28p ps=14.8u pd=14
 XM2 outp gn s2 vss sg13_lv_nmos w=12u l=1u ng=2 as=2.28p ad=2.28p ps=14.8u pd=14.8u
 
 * SPLIT TAILS
-* 2.8 times the bias replica, near the pair's density, so Vdsat stays near 0.1 V
-XM3 s1 vbn vss vss sg13_lv_nmos w=14u l=1u ng=2 as=2.66p ad=2.66p ps=17.32u pd=17.32u
-XM4 s2 vbn vss vss sg13_lv_nmos w=14u l=1u ng=2 as=2.66p ad=2.66p ps=17.32u pd=17.32u
+* 2.8 times the bias reference at L = 2 um, so Vdsat stays near 0.1 V and input common mode barely moves the current
+XM3 s1 vbn vss vss sg13_lv_nmos w=28u l=2u ng=4 as=4.76p ad=4.76p ps=33.36u pd=33.36u
+XM4 s2 vbn vss vss sg13_lv_nmos w=28u l=2u ng=4 as=4.76p ad=4.76p ps=33.36u pd=33.36u
 
 * DEGENERATION
 XD s1 s2 t0 t1 t2 t3 vss degeneration
 
 * LOADS
-* fixed part mirrors the bias at 85 % of the tail; L = 4 um halves gds at 125 C, where the headroom is least
-XM11 outn vbp vdd vdd sg13_lv_pmos w=21u l=4u ng=2 as=3.99p ad=3.99p ps=25.18u pd=25.18u
-XM12 outp vbp vdd vdd sg13_lv_pmos w=21u l=4u ng=2 as=3.99p ad=3.99p ps=25.18u pd=25.18u
-* common-mode part, small so that cmc stays fast
-XM13 outn cmc vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM14 outp cmc vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* fixed part carries about half the tail, so the common-mode loop has gain and range at every corner; L = 4 um for gds at 125 C
+XM11 outn vbp vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM12 outp vbp vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* common-mode part, the other half
+XM13 outn cmc vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM14 outp cmc vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 .ends gm_unit
