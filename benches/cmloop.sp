@@ -1,5 +1,8 @@
 * almpi common-mode loops, each broken at cmc between its cmfb and the unit loads
 
+* the 1 TOhm shunts help the operating point at slow_cold, where gmin and source stepping fail
+.option rshunt=1e12
+
 * SUPPLY AND BIAS
 VA vdda 0 {vdd}
 VH high 0 {vddd}
@@ -49,9 +52,9 @@ X1A13 v1p v1n held1p held1n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
 X1A14 v1p v1n held1p held1n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
 VH1P held1p hold 0
 VH1N held1n hold 0
-XC1 v1p v1n cap_cmim w=36.1u l=36.1u
-XCG1 v1p 0 cap_cmim w=28.3u l=28.3u
-XCG2 v1n 0 cap_cmim w=28.3u l=28.3u
+XC1 v1p v1n cap_cmim w=35.6u l=35.6u
+XCG1 v1p 0 cap_cmim w=27.9u l=27.9u
+XCG2 v1n 0 cap_cmim w=27.9u l=27.9u
 XW1P v1p 0 cparasitic c=40f
 XW1N v1n 0 cparasitic c=40f
 
@@ -97,7 +100,7 @@ XlB29 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
 XlB210 lp ln heldlp heldln vbp vbn vbp 0 0 0 high vdda 0 gm_unit
 VHlP heldlp hold 0
 VHlN heldln hold 0
-XCL lp ln cap_cmim w=44.1u l=44.1u
+XCL lp ln cap_cmim w=43.4u l=43.4u
 XWlP lp 0 cparasitic c=40f
 XWlN ln 0 cparasitic c=40f
 
@@ -156,7 +159,7 @@ X2A21 v2n v2p held2p held2n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
 X2A22 v2n v2p held2p held2n vbp vbn vbp 0 0 0 high vdda 0 gm_unit
 VH2P held2p hold 0
 VH2N held2n hold 0
-XC2 v2p v2n cap_cmim w=54.8u l=54.8u
+XC2 v2p v2n cap_cmim w=54.0u l=54.0u
 XLP v2p 0 cap_cmim w=25.8u l=25.8u
 XLN v2n 0 cap_cmim w=25.8u l=25.8u
 XW2P v2p 0 cparasitic c=40f

@@ -18,12 +18,12 @@ XG v1p v1n outp outn lp ln vcm vbn vbp t0 t1 t2 t3 cm1 cm2 vdd vss gyrator
 
 * LADDER CAPACITORS
 * floating, so each counts once in the differential mode; C2 is short by half the 1 pF a side load
-XC1 v1p v1n cap_cmim w=36.1u l=36.1u
+XC1 v1p v1n cap_cmim w=35.6u l=35.6u
 * node 1 has no external load, so 1.2 pF a side to ground slows its common-mode loop; C1 is smaller by half of it
-XCG1 v1p vss cap_cmim w=28.3u l=28.3u
-XCG2 v1n vss cap_cmim w=28.3u l=28.3u
-XCL lp ln cap_cmim w=44.1u l=44.1u
-XC2 outp outn cap_cmim w=54.8u l=54.8u
+XCG1 v1p vss cap_cmim w=27.9u l=27.9u
+XCG2 v1n vss cap_cmim w=27.9u l=27.9u
+XCL lp ln cap_cmim w=43.4u l=43.4u
+XC2 outp outn cap_cmim w=54.0u l=54.0u
 
 * WIRE LOADS
 XW1 v1p vss cparasitic c=40f
