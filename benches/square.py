@@ -19,6 +19,7 @@ def transient(corner, code):
 .include "{common.ROOT}/cells/gyrator.spice"
 .include "{common.ROOT}/cells/filter.spice"
 .include "{common.ROOT}/cells/almpi.spice"
+.option rshunt=1e12
 
 * SUPPLIES
 VA vdda 0 {{vdd}}

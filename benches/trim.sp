@@ -1,5 +1,8 @@
 * almpi unit transconductance over the 16 trim codes
 
+* the 1 TOhm shunts help the operating point at slow_cold
+.option rshunt=1e12
+
 * SUPPLY
 VA vdda 0 {vdd}
 VH high 0 {vddd}

@@ -1,7 +1,7 @@
 .subckt gm_unit inp inn outp outn cmc vbn vbp t0 t1 t2 t3 vdd vss
 
 * INPUT LAG
-* an RC of rppd and MIM ahead of the pair gives about 4.5 deg of lag at 4 MHz, which cancels the loss
+* an RC of rppd and MIM ahead of the pair gives about 5 deg of lag at 4 MHz, which cancels the loss
 * from the output conductance (no cascode fits in 1.08 V); being passive, it scales with the ladder on trim
 XR1 inp gp vss rppd w=0.5u l=30.4u
 XR2 inn gn vss rppd w=0.5u l=30.4u

@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what was changed. They are in the order they were met.
+Each note gives what failed, why, and what was changed, in the order they were met. Figures are
+from ``signoff sim signoff/almpi.toml`` runs of the named bench on the schematic.
 
 Output conductance cost 4 dB
 ----------------------------
@@ -12,10 +13,10 @@ only about 24, and the ratio of output conductance to unit gm comes out near 2 g
 degeneration. No cascode fits in 1.08 V with the swing on every node.
 
 A weak cross-coupled NMOS pair on each output was tried first. It cancelled 75 % at typical but
-nothing like that elsewhere (its tiny tail did not mirror well), leaving 4.9 % of gm at slow and
-over-cancelling at fast. It was removed. Each unit now has an rppd and MIM lag network ahead of
-its pair, worth about 5 deg at 4 MHz, which offsets the loss. The lag is a ratio of passives to
-the ladder, so it holds when the trim moves the gm.
+its tiny tail did not track, which left 4.9 % of gm at slow and over-cancelled at fast. It was
+removed. Each unit now has an rppd and MIM lag network ahead of its pair, worth about 5 deg at
+4 MHz, which offsets the loss. The lag is a ratio of passives to the ladder, so it holds when the
+trim moves the gm. The untrimmed loss at slow is still above the limit (see ``signoff/pending``).
 
 Series trim bits interacted
 ---------------------------
@@ -37,31 +38,55 @@ reference, so it no longer moves with the code.
 Tails starved at 125 C
 ----------------------
 
-The tails first mirrored a 2 um by 2 um diode at 2 uA/um, so their Vdsat reached 0.24 V at slow.
-The gm tracking of the constant-gm core over temperature was also poor, because the core and the
-pair ran at different current densities. The core transistor is now a replica of the pair
-(L = 1 um, same density), and the tails run near that density, which brings Vdsat to 0.10 to
-0.16 V.
+The tails first mirrored a 2 um by 2 um diode at 2 uA/um, so their Vdsat reached 0.24 V at slow,
+and the gm of the pairs drifted over temperature because the core and the pairs ran at different
+current densities. The core transistor is now a replica of the pair (L = 1 um, same density). The
+tails have their own 2 um reference diode, because L = 1 um tails let the input common mode of one
+node steer the current of the next.
 
-A second operating point
-------------------------
+Latched common mode at slow_cold
+--------------------------------
 
-After the bias rework the tails drew more than the PMOS fixed part and the common-mode part could
-supply, and the filter settled with every node near 0.44 V and the tails in triode. The tails
-were narrowed to 2.8 times the core replica and the common-mode devices widened to 1.5 um. At
-slow_cold and code 1000 the operating point solver still found a second state once (node L high,
-nodes 1 and 2 low) in a bench without the trim latch; the benches that sign off have not shown it,
-and it is listed as an open point.
+With the fixed PMOS part at 85 to 90 % of the tail, the common-mode devices had no range left at
+slow_cold. The filter powered up with nodes 1 and 2 near 0.9 V and node L near 0.6 V, in a ramped
+transient as well as at the operating point. The fixed part is now half the tail.
 
-Common-mode loops measured together
------------------------------------
+Common mode at twice the carrier
+--------------------------------
 
-The first loop bench injected into all three loops at once. The loops share vcm, so each reading
-was contaminated by the others and node 1 showed 48 deg. The bench now injects into one loop at a
-time, which gives 90 to 120 deg.
+Sense pairs in weak inversion compress the 75 mV swing of each node. Their summed current then
+carries a component at 8 MHz, and the loop pushed it onto the nodes, 300 mV peak to peak at
+typical, which cut the square-carrier output to 61 mV. The sense pairs now run in strong
+inversion at W/L = 1/3, which also places the loop crossover below the cmc pole.
+
+Common-mode loop bench
+----------------------
+
+Three versions of the loop bench gave wrong margins. Injecting into all three loops at once
+mixed them, since they share vcm. A series voltage injection at cmc read more than 0 dB above
+1 GHz, because the cmfb diode and the load gates have comparable impedance there. Returning the
+held outputs and replica drains to vcm loaded the bias buffer with 60 uA. The bench now opens one
+loop at a time with a 1 GH inductor, keeps a replica of the load gates on the cmfb side, holds the
+dummy outputs through a copy of vcm, and sets rshunt so that the operating point converges at
+slow_cold.
 
 Output amplitude
 ----------------
 
 The first square-carrier run gave 114 mV at typical against 150 mV, because the attenuator was
-set for a lossless filter at the exact peak. The shunt arms were raised from 21.8 to 29.6 kohm.
+set for a lossless filter at the exact peak. The shunt arms were set again after each change of
+the filter's loss, and are now 26 kohm against 200 kohm.
+
+Attempts on the untrimmed loss at slow
+--------------------------------------
+
+The specification's untrimmed loss row is missed only at slow, where the peak of the mid code sits
+near 3.2 MHz, the output conductance is highest and the input lag (which grows with frequency) is
+smallest. Three attempts are recorded, each from ``signoff sim signoff/almpi.toml ac``:
+
+- cross-coupled output-conductance cancellation: 4.9 % of gm left at slow, over-cancelled at fast
+- input RC lag, 4 um PMOS loads and a lower vcm at 125 C: 2.26 dB at slow, 0.19 to 0.97 dB elsewhere
+- 12 % more lag capacitance: 2.12 dB at slow, but the held peak at slow fell from 3.80 to 3.70 MHz,
+  below the peak row, so the change was reverted
+
+The row stays on the pending list with 2.26 dB.
