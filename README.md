@@ -27,7 +27,22 @@ configuration `signoff/almpi.toml` with `signoff run signoff/almpi.toml`; the wo
 The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C, wcs), fast (ff, 1.32 V, -40 C, bcs)
 and slow_cold (ss, 1.08 V, -40 C, wcs).
 
-RESULTS_TABLE
+| row of the specification | limit | worst figure | where |
+|---|---|---|---|
+| peak frequency after trim | 3.76 to 4.24 MHz | 3.802 MHz | slow |
+| untrimmed insertion loss at the peak | at most 2.0 dB | 2.262 dB, missed (0.19 to 0.97 dB elsewhere) | slow |
+| attenuation at 12 MHz against the peak, after trim | at least 34 dB | 35.38 dB | fast |
+| THD with the square carrier, after trim | at most -33 dBc | -44.76 dBc (stretch -40 dBc met) | fast |
+| mismatch yield at slow_cold, 40 samples holding the slow code | at least 0.95 | 1.00 | slow_cold |
+| power from vdda, buffers excluded | at most 0.8 mW | 0.552 mW | typ |
+| trim range, code 0000 and 1111 against nominal gm | at most -20 %, at least +20 % | -20.94 %, +20.48 % | slow |
+| largest trim step | under 3 % | 2.954 % | slow_cold |
+| output fundamental, differential peak | 142.5 to 157.5 mV | 146.54 mV | typ |
+| third-harmonic rejection, square carrier in | at least 34 dB | 33.25 dB, missed (34.1 to 35.5 dB elsewhere) | fast |
+| common-mode loop phase margin, nodes 1, L, 2 | at least 45 deg | 51.2, 54.4, 53.0 deg | fast |
+| bias start-up after vdda settles (0.1 and 100 us ramps) | at most 10 us | 0.37 us | slow, 0.1 us ramp |
+| attenuation at 8 MHz (stretch) | at least 24 dB | 23.09 dB, missed | typ |
+| vcm shift under the attenuator load (own rows) | within 10 mV | -0.63 mV (ac), -4.07 mV (square) | slow |
 
 Rows that are missed, and every part of the specification that is not built yet, are listed with
 their reason in `signoff/pending`, which `make check` prints.
@@ -48,7 +63,7 @@ make check      # unit tests, then signoff run on every configuration in signoff
 
 `make square` searches the trim code at 27 C and 1.2 V, loads it through the trim latch, and
 prints `vout_mv`, `thd_dbc`, `h3_rej_db` and `power_mw`. `make check` is what CI runs; a whole
-run takes about 20 minutes on 8 cores.
+run took about 17 minutes on 8 cores.
 
 ## Contents
 
