@@ -90,3 +90,18 @@ smallest. Three attempts are recorded, each from ``signoff sim signoff/almpi.tom
   below the peak row, so the change was reverted
 
 The row stays on the pending list with 2.26 dB.
+
+Attempts on the third-harmonic rejection at fast
+------------------------------------------------
+
+The rejection is 33.25 dB at fast against 34 dB, and 34.1 to 35.5 dB at the other corners. The
+ladder alone gives 35.4 dB at 12 MHz there, so the rest comes from distortion in the input units,
+which see the full square at x. A capacitor across x softens the edges. Each attempt was run with
+``signoff sim signoff/almpi.toml square`` and none was kept:
+
+- 0.23 pF across x: 33.68 dB at fast, but the output fell to 133 mV at typical
+- 0.6 pF across x and a 32 kohm shunt: 35.64 dB at fast, output 119 mV at typical
+- 0.45 pF across x with the arms reset for 150 mV at typical (178 and 33.9 kohm): 32.88 dB at
+  fast, because the output there rose to 189 mV and the input units distort more
+
+The row stays on the pending list with 33.25 dB.

@@ -63,7 +63,7 @@ make check      # unit tests, then signoff run on every configuration in signoff
 
 `make square` searches the trim code at 27 C and 1.2 V, loads it through the trim latch, and
 prints `vout_mv`, `thd_dbc`, `h3_rej_db` and `power_mw`. `make check` is what CI runs; a whole
-run took about 17 minutes on 8 cores.
+run took about 11 minutes on 8 cores.
 
 ## Contents
 
