@@ -8,7 +8,7 @@ XR2 inn gn vss rppd w=0.5u l=30.4u
 XC1 gp gn cap_cmim w=8.17u l=8.17u
 
 * INPUT PAIR
-* gm/ID 20 at 8 uA per side (design/gmid/nmos.csv, L = 1 um), so 2/gm is about a quarter of the degeneration
+* gm/ID about 20 at 7.5 uA per side (design/gmid/nmos.csv, L = 1 um), so 2/gm is about a quarter of the degeneration
 XM1 outn gp s1 vss sg13_lv_nmos w=12u l=1u ng=2 as=2.28p ad=2.28p ps=14.8u pd=14.8u
 XM2 outp gn s2 vss sg13_lv_nmos w=12u l=1u ng=2 as=2.28p ad=2.28p ps=14.8u pd=14.8u
 
