@@ -2,12 +2,18 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check signoff square gmid clean
+.PHONY: all check signoff square gmid clean gds
 
-all: build/trim_latch.spice
+all: build/trim_latch.spice gds
 
 build/trim_latch.spice: rtl/trim_latch.sv logic/synth.tcl logic/netlist.py
 	$(PYTHON) logic/netlist.py $@
+
+# the drawn gyrator, from the kit's PCells at the sizes in the cells
+gds: build/gds/gyrator.gds
+
+build/gds/gyrator.gds: $(wildcard layout/*.py) cells/gm_unit.spice cells/degeneration.spice cells/cmfb.spice cells/gyrator.spice
+	$(PYTHON) -m layout.gyrator gyrator --gds build/gds --pcells build/layout
 
 # unit tests, every sign-off configuration, the open rows, and pytest's count again to close the log
 check: all

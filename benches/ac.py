@@ -36,6 +36,10 @@ def main():
     print(f"loss_trim_db = {loss_trim:.4f}")
     print(f"atten12_db = {peak_db - measure.gain_at(freq, gain, 12e6):.4f}")
     print(f"atten8_db = {peak_db - measure.gain_at(freq, gain, 8e6):.4f}")
+    print(f"shape_2f0_db = {measure.gain_at(freq, gain, 2 * peak_hz) - peak_db:.4f}")
+    print(f"shape_3f0_db = {measure.gain_at(freq, gain, 3 * peak_hz) - peak_db:.4f}")
+    print(f"end_room_pct = {measure.end_room_pct(peaks, common.SEARCH_TARGET_HZ):.3f}")
+    print(f"drift_pct = {100 * (peak_hz / peaks[code] - 1):.3f}")
     print(f"vcm_shift_mv = {shift:.3f}")
     print(f"pass = {int(passed)}")
 

@@ -92,13 +92,12 @@ def code_bits(code):
 def ac_circuit(header, netlist, vdda, vddd):
     """Attenuator, bias, trim latch and filter, driven at the buffer outputs.
 
-    Both buffer outputs sit at vddd/2, their mean in service, so the attenuator pulls the same
-    current from vcm as it does with the square carrier and x carries no differential DC.
+    Both buffer outputs sit at vddd/2, their mean in service, so x sits at its service common mode
+    and carries no differential DC.
     """
     return f"""* almpi small-signal
 .include "{header}"
 .include "{netlist}"
-.include "{ROOT}/cells/gyrator.spice"
 .include "{ROOT}/cells/filter.spice"
 .param vdda_volts={vdda} vddd_volts={vddd} code=8 source_ohms=150
 * 1 TOhm shunts on every node let the operating point converge at slow_cold with mismatch
@@ -133,10 +132,10 @@ R2 code2_pin code2 1k
 R3 code3_pin code3 1k
 
 * DEVICE UNDER TEST
-XA dp dn xp xn vcm 0 atten
+XA dp dn xp xn 0 atten
 XT rst_n trim_load code0 code1 code2 code3 t0 t1 t2 t3 vddd 0 trim_latch
-XB vbn vbp vcm t0 t1 t2 t3 vdda 0 bias
-XF xp xn outp outn vcm vbn vbp t0 t1 t2 t3 vdda 0 filter
+XB vbn vbp vbpc vcm t0 t1 t2 t3 vdda 0 bias
+XF xp xn outp outn vcm vbn vbp vbpc t0 t1 t2 t3 vdda 0 filter
 
 * COIL-DRIVER INPUT
 XLP outp 0 cap_cmim w=25.8u l=25.8u

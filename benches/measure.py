@@ -97,6 +97,18 @@ def thd_dbc(amplitudes):
     return 20 * math.log10(distortion / amplitudes[0])
 
 
+def h3_rejection_db(source, output):
+    """How much lower the third harmonic's share is at the output than at the source, in dB."""
+    source = np.asarray(source, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if source.size < 3 or output.size < 3:
+        raise ValueError("need harmonics 1 to 3 of both signals")
+    picked = np.array([source[0], source[2], output[0], output[2]])
+    if not (np.all(np.isfinite(picked)) and np.all(picked > 0)):
+        raise ValueError("the fundamental and third harmonic must be positive and finite")
+    return float(20 * math.log10(source[2] / source[0]) - 20 * math.log10(output[2] / output[0]))
+
+
 # AC SWEEPS
 
 def _sweep(freq, magnitude_db):
@@ -142,6 +154,20 @@ def nearest_code(peaks, target):
     if not all(math.isfinite(value) for value in peaks.values()):
         raise ValueError("non-finite peak frequency")
     return min(sorted(peaks), key=lambda code: abs(peaks[code] - target))
+
+
+def end_room_pct(peaks, target):
+    """How far inside the end codes the search target lies, in % of the target: the lesser of the
+    room below it to code 0's peak and above it to the top code's peak. Negative when it lies outside."""
+    if not peaks:
+        raise ValueError("no peaks")
+    codes = sorted(peaks)
+    values = [peaks[code] for code in codes]
+    if not all(math.isfinite(value) and value > 0 for value in values) or not (math.isfinite(target) and target > 0):
+        raise ValueError("peaks and target must be positive and finite")
+    if values[-1] <= values[0]:
+        raise ValueError("the peak does not rise with the code")
+    return 100 * min(target - values[0], values[-1] - target) / target
 
 
 def _codes(values):

@@ -16,7 +16,6 @@ def transient(corner, code):
     return f"""* almpi with the square carrier
 .include "{corner.header}"
 .include "{corner.netlist}"
-.include "{common.ROOT}/cells/gyrator.spice"
 .include "{common.ROOT}/cells/filter.spice"
 .include "{common.ROOT}/cells/almpi.spice"
 .option rshunt=1e12
@@ -49,13 +48,14 @@ XLN outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.vcm) i(va)
+save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(carrier_p) v(carrier_n) v(xdut.vcm) i(va)
 tran 0.5n {stop:.6g} 0 1n
 let out=v(outp)-v(outn)
 let x=v(xdut.xp)-v(xdut.xn)
+let pins=v(carrier_p)-v(carrier_n)
 let supply=-i(va)
 let level=v(xdut.vcm)
-wrdata wave.txt out x supply level
+wrdata wave.txt out x pins supply level
 .endc
 .end
 """
@@ -69,7 +69,7 @@ def free_vcm(corner, code):
 .include "{corner.netlist}"
 VA vdda 0 {{vdd}}
 {chr(10).join(f"VT{bit} t{bit} 0 {{vddd*{level}}}" for bit, level in enumerate(bits))}
-XB vbn vbp vcm t0 t1 t2 t3 vdda 0 bias
+XB vbn vbp vbpc vcm t0 t1 t2 t3 vdda 0 bias
 .control
 set num_threads=1
 op
@@ -85,12 +85,12 @@ def main():
     corner = common.corner_from_environment()
     code, _ = common.search_code(corner)
     common.run(transient(corner, code), corner.folder, "square")
-    time, out, x, supply, level = measure.read_table(corner.folder / "wave.txt", 4)
+    time, out, x, pins, supply, level = measure.read_table(corner.folder / "wave.txt", 5)
 
     # SPECTRA
     out_h = measure.harmonics(time, out, common.TARGET_HZ, PERIODS, HARMONICS)
     x_h = measure.harmonics(time, x, common.TARGET_HZ, PERIODS, HARMONICS)
-    rejection = 20 * np.log10(x_h[2] / x_h[0]) - 20 * np.log10(out_h[2] / out_h[0])
+    pins_h = measure.harmonics(time, pins, common.TARGET_HZ, PERIODS, HARMONICS)
 
     # SUPPLY AND VCM OVER THE SAME WHOLE PERIODS
     window = time >= time[-1] - PERIODS * PERIOD
@@ -101,7 +101,8 @@ def main():
     print(f"code = {code}")
     print(f"vout_mv = {1000 * out_h[0]:.4f}")
     print(f"thd_dbc = {measure.thd_dbc(out_h):.4f}")
-    print(f"h3_rej_db = {rejection:.4f}")
+    print(f"h3_rej_db = {measure.h3_rejection_db(pins_h, out_h):.4f}")
+    print(f"h3_rej_x_db = {measure.h3_rejection_db(x_h, out_h):.4f}")
     print(f"power_mw = {1000 * current * corner.vdd:.5f}")
     print(f"vcm_shift_mv = {1000 * (vcm - free_vcm(corner, code)):.3f}")
 

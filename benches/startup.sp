@@ -10,8 +10,8 @@ VR ramp_end 0 {ramp_us*1u}
 
 * DEVICES UNDER TEST
 * mid code 1000; the code bit follows its own supply, as the latch output does
-XB vbn vbp vcm 0 0 0 vdda vdda 0 bias
-XL vbn_live vbp_live vcm_live 0 0 0 vlive vlive 0 bias
+XB vbn vbp vbpc vcm 0 0 0 vdda vdda 0 bias
+XL vbn_live vbp_live vbpc_live vcm_live 0 0 0 vlive vlive 0 bias
 
 * LOADS
 * the vcm and bias wires of the filter, as estimated in the top level

@@ -5,14 +5,14 @@ XBP dp carrier_p vddd vss sg13g2_buf_4
 XBN dn carrier_n vddd vss sg13g2_buf_4
 
 * ATTENUATOR
-XA dp dn xp xn vcm vss atten
+XA dp dn xp xn vss atten
 
 * TRIM
 XT rst_n trim_load trim_code0 trim_code1 trim_code2 trim_code3 t0 t1 t2 t3 vddd vss trim_latch
 
 * BIAS AND FILTER
-XB vbn vbp vcm t0 t1 t2 t3 vdda vss bias
-XF xp xn outp outn vcm vbn vbp t0 t1 t2 t3 vdda vss filter
+XB vbn vbp vbpc vcm t0 t1 t2 t3 vdda vss bias
+XF xp xn outp outn vcm vbn vbp vbpc t0 t1 t2 t3 vdda vss filter
 
 * WIRE LOADS
 XW1 xp vss cparasitic c=10f
@@ -20,4 +20,5 @@ XW2 xn vss cparasitic c=10f
 XW3 vcm vss cparasitic c=60f
 XW4 vbn vss cparasitic c=60f
 XW5 vbp vss cparasitic c=60f
+XW6 vbpc vss cparasitic c=60f
 .ends almpi

@@ -2,20 +2,20 @@
 
 * SENSE PAIRS
 * gates only on the signal node, so the sense adds no differential load
-* long and near strong inversion (2.5 uA a device, W/L = 1/3), so the loop crosses over below the cmc pole
-* with room for the tails at 125 C
+* long and in moderate inversion (W/L = 2), so the loop crosses over below the cmc pole
+* with room for the tails at vcm near 0.5 V
 * a weak-inversion pair would compress the 75 mV swing into common mode at twice the carrier
-XM1 vdd outp tail1 vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM2 cmc vcm tail1 vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3 vdd outn tail2 vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM4 cmc vcm tail2 vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1 vdd outp tail1 vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM2 cmc vcm tail1 vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM3 vdd outn tail2 vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM4 cmc vcm tail2 vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * TAILS
-* 5 uA each, 1.9 times the bias reference (10 um / 2 um, 2.65 uA at typical)
-XM5 tail1 vbn vss vss sg13_lv_nmos w=18.8u l=2u ng=2 as=3.57p ad=3.57p ps=22.66u pd=22.66u
-XM6 tail2 vbn vss vss sg13_lv_nmos w=18.8u l=2u ng=2 as=3.57p ad=3.57p ps=22.66u pd=22.66u
+* 1.9 times the bias reference (20 um / 2 um)
+XM5 tail1 vbn vss vss sg13_lv_nmos w=24u l=2u ng=4 as=6.39p ad=6.39p ps=44.64u pd=44.64u
+XM6 tail2 vbn vss vss sg13_lv_nmos w=24u l=2u ng=4 as=6.39p ad=6.39p ps=44.64u pd=44.64u
 
 * OUTPUT DIODE
-* sets cmc for the unit loads' common-mode part (3 um / 1 um each), so that at balance each carries the 3.8 uA the fixed part leaves
-XM7 cmc cmc vdd vdd sg13_lv_pmos w=3.9u l=1u ng=1 as=1.33p ad=1.33p ps=8.48u pd=8.48u
+* sets cmc for the folding sources' common-mode part (7 um / 1 um each) at the density of this diode
+XM7 cmc cmc vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 .ends cmfb

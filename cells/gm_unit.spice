@@ -1,31 +1,37 @@
-.subckt gm_unit inp inn outp outn cmc vbn vbp t0 t1 t2 t3 vdd vss
-
-* INPUT LAG
-* an RC of rppd and MIM ahead of the pair gives about 5 deg of lag at 4 MHz, which cancels the loss
-* from the output conductance (no cascode fits in 1.08 V); being passive, it scales with the ladder on trim
-XR1 inp gp vss rppd w=0.5u l=30.4u
-XR2 inn gn vss rppd w=0.5u l=30.4u
-XC1 gp gn cap_cmim w=8.17u l=8.17u
+.subckt gm_unit inp inn outp outn cmc vbn vbp vbpc vcm t0 t1 t2 t3 vdd vss
 
 * INPUT PAIR
-* gm/ID about 20 at 7.5 uA per side (design/gmid/nmos.csv, L = 1 um), so 2/gm is about a quarter of the degeneration
-XM1 outn gp s1 vss sg13_lv_nmos w=12u l=1u ng=2 as=2.28p ad=2.28p ps=14.8u pd=14.8u
-XM2 outp gn s2 vss sg13_lv_nmos w=12u l=1u ng=2 as=2.28p ad=2.28p ps=14.8u pd=14.8u
+* the pair's drains are folded into PMOS cascodes, so its own low gds no longer sets the output conductance
+* 14 um keeps Vgs low enough for the tails at -40 C with vcm near 0.5 V
+XM1 fn inp s1 vss sg13_lv_nmos w=14u l=1u ng=2 as=2p ad=2p ps=13.38u pd=13.38u
+XM2 fp inn s2 vss sg13_lv_nmos w=14u l=1u ng=2 as=2p ad=2p ps=13.38u pd=13.38u
 
 * SPLIT TAILS
-* 2.8 times the bias reference at L = 2 um, so Vdsat stays near 0.1 V and input common mode barely moves the current
-XM3 s1 vbn vss vss sg13_lv_nmos w=28u l=2u ng=4 as=4.76p ad=4.76p ps=33.36u pd=33.36u
-XM4 s2 vbn vss vss sg13_lv_nmos w=28u l=2u ng=4 as=4.76p ad=4.76p ps=33.36u pd=33.36u
+* 2.1 times the 2 um reference, so Vdsat stays low and input common mode barely moves the current
+XM3 s1 vbn vss vss sg13_lv_nmos w=42u l=2u ng=4 as=5.44p ad=5.44p ps=36.68u pd=36.68u
+XM4 s2 vbn vss vss sg13_lv_nmos w=42u l=2u ng=4 as=5.44p ad=5.44p ps=36.68u pd=36.68u
 
 * DEGENERATION
 XD s1 s2 t0 t1 t2 t3 vss degeneration
 
-* LOADS
-* fixed part carries about half the tail, so the common-mode loop has gain and range at every corner; L = 4 um for gds at 125 C
-XM11 outn vbp vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM12 outp vbp vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* common-mode part, the other half
-XM13 outn cmc vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM14 outp cmc vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* FOLDING SOURCES
+* fixed part on vbp carries about three quarters, sized so that the common-mode part sits mid-range at
+* every corner; the common-mode part on cmc keeps the loops slow enough for 45 deg
+XM5 fn vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=2 as=5.7p ad=5.7p ps=34.76u pd=34.76u
+XM6 fp vbp vdd vdd sg13_lv_pmos w=30u l=2u ng=2 as=5.7p ad=5.7p ps=34.76u pd=34.76u
+XM7 fn cmc vdd vdd sg13_lv_pmos w=3.65u l=1u ng=1 as=1.24p ad=1.24p ps=8.08u pd=8.08u
+XM8 fp cmc vdd vdd sg13_lv_pmos w=3.65u l=1u ng=1 as=1.24p ad=1.24p ps=8.08u pd=8.08u
 
+* PMOS CASCODES
+* wide and short for a low Vdsat at 125 C and a folding pole far above 12 MHz
+XM9 outn vbpc fn vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=6.08p ad=6.08p ps=36.56u pd=36.56u
+XM10 outp vbpc fp vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=6.08p ad=6.08p ps=36.56u pd=36.56u
+
+* OUTPUT SINKS
+* the cascode gates sit on vcm, which leaves the sinks about Vgs less the output swing at every corner
+XM11 outn vcm kn vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=10.28u pd=10.28u
+XM12 outp vcm kp vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=10.28u pd=10.28u
+* 1.7 times the reference, which leaves the cascodes more current than the 3 uA signal peak
+XM13 kn vbn vss vss sg13_lv_nmos w=28u l=2u ng=2 as=5.32p ad=5.32p ps=32.76u pd=32.76u
+XM14 kp vbn vss vss sg13_lv_nmos w=28u l=2u ng=2 as=5.32p ad=5.32p ps=32.76u pd=32.76u
 .ends gm_unit

@@ -105,3 +105,42 @@ which see the full square at x. A capacitor across x softens the edges. Each att
   fast, because the output there rose to 189 mV and the input units distort more
 
 The row stays on the pending list with 33.25 dB.
+
+Output conductance, second time
+-------------------------------
+
+The lag network hid the unit's output conductance at 4 MHz but not its effect on the stopband.
+From x at typical the response sat 2.1 to 2.4 dB above the prototype from 1.5 f0 to 3 f0, and the
+untrimmed loss at slow was 2.26 dB. A degenerated pair's gm/go cannot exceed the intrinsic gain
+of its own device, and the gm/ID tables give 24 at L = 1 um and only 37 at L = 4 um for sg13_lv
+nmos, against about 100 to 300 for pmos. A single-unit bench (one bias, one unit, one cmfb slice,
+outputs held at vcm) confirmed it: a 4 um pair and 4 um loads reached gm/go of 25 at typical and
+20 at slow, and the input lag then cost 30 deg at 6.5 MHz.
+
+A cascode on the pair cannot fit, because the pair's Vds equals its own Vgs less the swing. The
+unit was therefore folded. The NMOS pair now drives PMOS cascodes at the folding nodes, which
+sit about 0.25 V under vdd, and each output has a cascoded NMOS sink whose cascode gate is vcm.
+The same bench gives gm/go of 180 to 400 at every corner and code. The input lag network was
+removed, since the residual phase of the folding node (0.6 to 2.2 deg at 4.7 MHz) now gives a
+small peaking instead of a loss.
+
+Folded unit headroom
+--------------------
+
+The first folded unit put the PMOS cascodes in triode at slow, because vcm rose to 0.69 V at
+125 C and the top sources needed 0.25 V of Vdsat. The top sources, cascodes, tails and sinks were
+made wider (lower Vdsat), and the common-mode reference was changed from a large drop to a
+larger Vgs plus a smaller drop, which holds vcm near 0.5 V. The cmfb sense pairs (W/L = 1/3) then
+left their tails no room at that vcm, the loops opened and every node sat near 0.25 V. They are
+now W/L = 2. The cascode bias is a narrow diode of the cascodes' own length. Its drift with
+temperature still costs margin: at slow with code 1111 the cascodes keep only about 30 mV
+beyond Vdsat at the swing peak.
+
+Trim range of the folded unit
+-----------------------------
+
+With the pair at about 40 % of the unit's resistance as 2/gm, the range depended on how well the
+pair's gm tracked the trimmed bias, and it shrank to -17.7 % and +16.6 % at fast. A single-unit
+sweep of the 16 codes showed that the range grows as the pair's density falls below the core's.
+The core transistor was returned to 5 um and the pair set to 10.5 um, which gives -20.8 % to
+-21.8 % and +20.4 % to +21.4 %, with steps of 2.84 to 2.95 %, at the four corners.

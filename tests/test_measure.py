@@ -14,6 +14,8 @@ from benches.measure import (
     range_pct,
     read_table,
     thd_dbc,
+    h3_rejection_db,
+    end_room_pct,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -295,3 +297,42 @@ def test_codes_bad_input(values):
         largest_step(values)
     with pytest.raises(ValueError):
         range_pct(values)
+
+
+# THIRD-HARMONIC REJECTION
+
+def test_h3_rejection_of_an_ideal_square_into_a_pure_sine():
+    square = [4 / math.pi, 0.0, 4 / (3 * math.pi)]
+    sine = [0.15, 0.0, 0.15 / 100]
+    assert h3_rejection_db(square, sine) == pytest.approx(40 - 20 * math.log10(3), abs=1e-9)
+
+
+def test_h3_rejection_sign_follows_the_order():
+    cleaner = [1.0, 0.0, 0.01]
+    dirtier = [1.0, 0.0, 0.1]
+    assert h3_rejection_db(dirtier, cleaner) == pytest.approx(20.0, abs=1e-9)
+    assert h3_rejection_db(cleaner, dirtier) == pytest.approx(-20.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("source, output", [([1.0, 0.0], [1.0, 0.0, 0.1]), ([1.0, 0.0, 0.0], [1.0, 0.0, 0.1]),
+                                            ([1.0, 0.0, float("nan")], [1.0, 0.0, 0.1])])
+def test_h3_rejection_refuses_short_or_empty_spectra(source, output):
+    with pytest.raises(ValueError):
+        h3_rejection_db(source, output)
+
+
+# END ROOM OF THE TRIM
+
+def test_end_room_takes_the_nearer_end():
+    assert end_room_pct({0: 3.9e6, 1: 4.0e6, 15: 4.5e6}, 4.0e6) == pytest.approx(2.5, abs=1e-9)
+    assert end_room_pct({0: 3.5e6, 15: 4.1e6}, 4.0e6) == pytest.approx(2.5, abs=1e-9)
+
+
+def test_end_room_is_negative_outside_the_range():
+    assert end_room_pct({0: 4.2e6, 15: 5.0e6}, 4.0e6) == pytest.approx(-5.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("peaks", [{}, {0: 4.5e6, 15: 3.5e6}, {0: float("nan"), 15: 4.5e6}])
+def test_end_room_refuses_bad_sweeps(peaks):
+    with pytest.raises(ValueError):
+        end_room_pct(peaks, 4.0e6)
