@@ -16,7 +16,7 @@ def main():
     lines = ["alterparam source_ohms=1e12", "reset", "op", "let level=v(vcm)", 'echo "vcm_free $&level"',
              "alterparam source_ohms=150", "reset", "op", "let level=v(vcm)", 'echo "vcm_loaded $&level"']
     for name, value in (("untrimmed", UNTRIMMED), ("held", code)):
-        lines += [f"alterparam code={value}", "reset", "ac dec 100 1meg 20meg",
+        lines += [*common.select_code(value, corner.vddd), "ac dec 100 1meg 20meg",
                   "let gain=db((v(outp)-v(outn))/(v(xp)-v(xn)))", f"wrdata {name}.txt gain"]
     deck = common.ac_circuit(corner.header, corner.netlist, "{vdd}", "{vddd}")
     deck += ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"

@@ -143,11 +143,17 @@ XLN outn 0 cap_cmim w=25.8u l=25.8u
 """
 
 
+def select_code(code, vddd):
+    """Control lines that set the trim pins to a code. No reset follows, so each operating point
+    starts from the last one instead of from gmin stepping."""
+    return [f"alter v{bit} dc={vddd * level:g}" for bit, level in enumerate(code_bits(code))]
+
+
 def peak_of_codes(header, netlist, folder, codes, start=1.5e6, stop=7e6):
     """Peak frequency for each code, from one ngspice run at the header's corner."""
     lines = []
     for code in codes:
-        lines += [f"alterparam code={code}", "reset", f"ac dec 300 {start:g} {stop:g}",
+        lines += [*select_code(code, SEARCH_VDD), f"ac dec 100 {start:g} {stop:g}",
                   "let gain=db((v(outp)-v(outn))/(v(xp)-v(xn)))", f"wrdata code{code}.txt gain"]
     deck = ac_circuit(header, netlist, SEARCH_VDD, SEARCH_VDD) + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
     run(deck, folder, "search")
@@ -159,6 +165,19 @@ def peak_of_codes(header, netlist, folder, codes, start=1.5e6, stop=7e6):
 
 
 def search_code(corner):
-    """The code whose peak is nearest the search target at the corner's process, 27 C and 1.2 V."""
-    peaks = peak_of_codes(search_header(corner), corner.netlist, corner.folder, range(16))
-    return measure.nearest_code(peaks, SEARCH_TARGET_HZ), peaks
+    """The code whose peak is nearest the search target at the corner's process, 27 C and 1.2 V.
+
+    The peak rises with the code, so the end codes and a bisection between them find it in six
+    runs instead of sixteen. The peaks that were run are returned with the code.
+    """
+    header = search_header(corner)
+    peaks = peak_of_codes(header, corner.netlist, corner.folder, [0, 15])
+    low, high = 0, 15
+    while high - low > 1:
+        middle = (low + high) // 2
+        peaks.update(peak_of_codes(header, corner.netlist, corner.folder, [middle]))
+        if peaks[middle] < SEARCH_TARGET_HZ:
+            low = middle
+        else:
+            high = middle
+    return measure.nearest_code({low: peaks[low], high: peaks[high]}, SEARCH_TARGET_HZ), peaks

@@ -139,6 +139,15 @@ VOP15 outp15 hold15 0
 VON15 outn15 hold15 0
 XC15 outp15 outn15 vcm15 cmc15 vbn15 vdda 0 cmfb
 
+* OUTPUT CONDUCTANCE
+* a seventeenth unit at code 1000, inputs held and outputs driven, so its output current is go
+XBG vbng vbpg vbpcg vcmg 0 0 0 high vdda 0 bias
+EHG holdg 0 vcmg 0 1
+XUG holdg holdg outpg outng cmcg vbng vbpg vbpcg vcmg 0 0 0 high vdda 0 gm_unit
+VOPG outpg holdg dc 0 ac 0.5
+VONG outng holdg dc 0 ac 0.5 180
+XCG outpg outng vcmg cmcg vbng vdda 0 cmfb
+
 .control
 set num_threads=1
 ac lin 1 4meg 4meg
@@ -158,6 +167,7 @@ let gm12=i(vop12)
 let gm13=i(vop13)
 let gm14=i(vop14)
 let gm15=i(vop15)
-wrdata trim.txt gm0 gm1 gm2 gm3 gm4 gm5 gm6 gm7 gm8 gm9 gm10 gm11 gm12 gm13 gm14 gm15
+let go=-i(vopg)
+wrdata trim.txt gm0 gm1 gm2 gm3 gm4 gm5 gm6 gm7 gm8 gm9 gm10 gm11 gm12 gm13 gm14 gm15 go
 .endc
 .end

@@ -30,7 +30,7 @@ XB2_9 lp ln v2p v2n cm2 vbn vbp vbpc vcm t0 t1 t2 t3 vdd vss gm_unit
 XB2_10 lp ln v2p v2n cm2 vbn vbp vbpc vcm t0 t1 t2 t3 vdd vss gm_unit
 
 * COMMON-MODE FEEDBACK
-* slices in parallel; node 1 has one, because it has the least common-mode capacitance
+* slices in parallel: one for node 1, two for node L, four for node 2
 * each output leaves on its own _fb port and is joined to its load-gate net in the filter, where cmloop opens it
 XCML1 lp ln vcm cml_fb vbn vdd vss cmfb
 XCML2 lp ln vcm cml_fb vbn vdd vss cmfb

@@ -33,11 +33,9 @@ test or run that now covers it. Figures quoted here come from the runs named in 
    * - The loss budget counted output conductance on node L only; nodes 1 and 2 add as much,
        and more at 125 C.
      - Blocks the loss row at slow
-     - No cascode fits in 1.08 V, and the NMOS pair's own gain keeps a unit near 1.2 uS. Each
-       unit has an rppd and MIM lag network ahead of its pair, which cancels the loss of the
-       output conductance. Being passive, the lag follows the ladder when the code changes.
-       The PMOS loads are 4 um long and vcm sits lower at 125 C to keep them out of triode.
-     - ``ac`` bench: ``loss_db`` at every corner
+     - The unit is folded: its pair drives PMOS cascodes, and each output has a cascoded sink
+       (see the second table, output conductance).
+     - ``ac`` bench: ``loss_db`` at every corner; ``trim`` bench: ``go_us``, ``gm_go``
    * - The 12 MHz budget ignored where the trimmed peak sits and the loss at the peak.
      - Blocks the 12 MHz row at fast
      - The ac bench prints the loss at the held code beside ``atten12_db``.
@@ -80,9 +78,10 @@ test or run that now covers it. Figures quoted here come from the runs named in 
    * - No run puts the extracted gyrator into the filter, so the peak row can pass on
        schematics.
      - Blocks the peak row as specified
-     - Not built yet. The gyrator layout, its own configuration of kind analog with DRC and
-       LVS, and an ac run with its extracted netlist are on the pending list.
-     - ``signoff/pending``
+     - The gyrator is drawn by ``layout/gyrator.py``. ``signoff/gyrator.toml`` checks its DRC,
+       LVS and extraction and runs the ac bench with it, and ``signoff/almpi.toml`` simulates
+       the extracted gyrator in every row.
+     - ``gyrator`` configuration, ``peak_trimmed_extracted``
    * - AC benches with both carriers high push current into vcm, so a vcm that sources poorly
        passes in AC and sags in service.
      - Hides a headroom fault
@@ -93,6 +92,66 @@ test or run that now covers it. Figures quoted here come from the runs named in 
    * - The drawn gyrator would leave out the common-mode feedback of transconductor B, whose
        loads take cm1 and cm2 from loops outside it.
      - Blocks the layout as specified
-     - All three common-mode loops now sit in the gyrator subcircuit, and cm1 and cm2 come out
-       for gm_in, gm_s and gm_L. The layout itself is not built yet.
-     - ``cmloop`` bench; layout on ``signoff/pending``
+     - All three common-mode loops sit in the gyrator subcircuit and are drawn with it, and cm1
+       and cm2 come out for gm_in, gm_s and gm_L.
+     - ``cmloop`` bench; ``gyrator`` configuration (LVS)
+
+Review of the first circuit
+---------------------------
+
+The first transistor circuit was then run through sign-off on a clean clone and reviewed again
+against the specification and the revised plan. Seven further cases came out of it. Figures in
+the last column are from ``signoff sim signoff/almpi.toml BENCH --corner C`` runs with the
+extracted gyrator, unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - The trim was used up at the slow process: code 1111 peaked at 4.023 MHz at 27 C, under the
+       4.06 MHz target, and slow landed at 3.802 MHz.
+     - Blocks the extracted peak row at slow
+     - The ladder was centred on the corner spread (typical mid code near 4.13 MHz with the
+       extracted gyrator). The ac bench prints ``end_room_pct`` and ``drift_pct``, held by the
+       project rows ``trim_end_room`` (at least 1.5 %) and ``trim_drift`` (within 3 %). Both are
+       still missed (1.44 % and -6.2 % at slow) and stand on the pending list.
+     - ``ac`` bench: ``end_room_pct``, ``drift_pct``, ``peak_mhz`` at every corner
+   * - The unit's output conductance was seven times its budget (gm/go 15 to 24), which set the
+       loss at slow (2.26 dB) and lifted the stopband 2.1 to 2.4 dB above the prototype.
+     - Blocks the loss row and the stopband shape
+     - A degenerated pair cannot exceed its own intrinsic gain (24 at L = 1 um for sg13_lv nmos),
+       so the unit was folded into PMOS cascodes with cascoded NMOS sinks. gm/go is now 160 to
+       400 on the single-unit bench, the input lag network is gone, and the untrimmed loss is
+       0.03 to 0.20 dB.
+     - ``trim`` bench: ``go_us``, ``gm_go``; ``ac`` bench: ``loss_db``, ``shape_2f0_db``,
+       ``shape_3f0_db`` at every corner
+   * - Third-harmonic rejection was taken from x, not from the carrier at the pins.
+     - Changes the figure, not the limit
+     - ``h3_rej_db`` is taken against carrier_p - carrier_n, and ``h3_rej_x_db`` from x is printed
+       beside it. The attenuator's shunt is now one floating resistor, and its source resistance
+       into the capacitance at x is a designed pole.
+     - ``square`` bench: ``h3_rej_db``, ``h3_rej_x_db``
+   * - Power-up with the carrier running was not covered.
+     - Reliability
+     - A ``powerup`` bench of the whole circuit from all nodes at zero, both supplies ramped in
+       5 us with the carrier on and the code loaded afterwards, prints the output settling time
+       and the three node common modes against vcm.
+     - ``powerup`` bench, rows ``powerup_settle`` and ``powerup_cm_*``
+   * - The plan's vcm window did not fit the circuit.
+     - Costs loss and THD at slow
+     - It was replaced by a headroom rule: every transistor of a unit keeps 50 mV beyond its Vdsat
+       with inputs and outputs at the swing peaks, at codes 0000 and 1111. The folded unit misses
+       it at slow with code 1111, where the PMOS cascodes reach triode at the output's top.
+     - ``headroom`` bench, row ``headroom`` (pending)
+   * - No run showed the common-mode loops with the drawn wiring.
+     - Blocks the stability rows with the layout
+     - Each cmfb output leaves the gyrator on its own port (``cm1_fb``, ``cm2_fb``, ``cml_fb``) and
+       is joined to its load-gate net in the filter. The cmloop bench opens each join in turn with
+       the extracted gyrator in place.
+     - ``cmloop`` bench: ``pm1_deg``, ``pml_deg``, ``pm2_deg``
+   * - The peak's mismatch spread at slow_cold (sigma near 0.9 %) was larger than its budget of
+       0.5 %, and the bias is shared by every unit.
+     - Blocks the mismatch row after the re-centring
+     - Single-block mismatch runs were started to find the dominant contributor. The mismatch row
+       runs with the extracted gyrator, and signoff prints the spread of the samples.
+     - ``ac`` bench: ``mismatch_yield`` at slow_cold (pending list holds the sigma budget)
