@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check signoff square gmid clean gds
+.PHONY: all check signoff square gmid clean gds powerup
 
 all: build/trim_latch.spice gds
 
@@ -36,3 +36,7 @@ gmid:
 
 clean:
 	rm -rf build
+
+# the power-up run at every corner, kept out of CI because each corner takes 30 to 40 minutes
+powerup: all
+	signoff run signoff/long/powerup.toml

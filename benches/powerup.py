@@ -117,7 +117,9 @@ XLN outn 0 cap_cmim w=25.8u l=25.8u
 set num_threads=1
 save v(outp) v(outn) v({filter_path}.v1p) v({filter_path}.v1n) v({filter_path}.lp) v({filter_path}.ln) v({reference})
 * every node starts at zero, so a latched common mode is kept, not solved away
-tran 0.5n {STOP:.6g} 0 1n uic
+* a 5 ns step is 50 points a carrier period, enough for amplitudes and common modes, and the
+* carrier's edges still set their own breakpoints
+tran 0.5n {STOP:.6g} 0 5n uic
 let out=v(outp)-v(outn)
 let node1=(v({filter_path}.v1p)+v({filter_path}.v1n))/2
 let nodel=(v({filter_path}.lp)+v({filter_path}.ln))/2

@@ -30,8 +30,9 @@ meas tran live_a find i(vl) at=$&finish
 meas tran end_err find err at=$&finish
 meas tran last_out when err=0.02 cross=last
 let live_ua=-live_a*1e6
-* a dead live point or a ramp that never arrives reads as 1000 us
-if (live_ua < 15) | (live_ua > 80) | (end_err > 0.02)
+* a dead live point or a ramp that never arrives reads as 1000 us; a live bias alone draws 12 to 20 uA
+* over the corners and a dead core only leakage, hence the 5 to 80 uA window
+if (live_ua < 5) | (live_ua > 80) | (end_err > 0.02)
   let settle_us=1000
 else
   let settle_us=(last_out-ramp[0])*1e6

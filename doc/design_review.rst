@@ -72,7 +72,7 @@ test or run that now covers it. Figures quoted here come from the runs named in 
        core is its own final value.
      - Blocks a real start-up check
      - The bench solves a second copy of the bias on a steady supply for the live point, checks
-       that current against a fixed window (15 to 80 uA), and reads 1000 us if the ramped copy
+       that current against a fixed window (5 to 80 uA), and reads 1000 us if the ramped copy
        does not reach it within 2 %.
      - ``startup`` bench, ``bias_startup`` row at both ramps and every corner
    * - No run puts the extracted gyrator into the filter, so the peak row can pass on
@@ -128,15 +128,17 @@ extracted gyrator, unless the row says schematic.
    * - Third-harmonic rejection was taken from x, not from the carrier at the pins.
      - Changes the figure, not the limit
      - ``h3_rej_db`` is taken against carrier_p - carrier_n, and ``h3_rej_x_db`` from x is printed
-       beside it. The attenuator's shunt is now one floating resistor, and its source resistance
-       into the capacitance at x is a designed pole.
+       beside it. The attenuator's shunt is now one floating resistor. Its source resistance into
+       the 85 fF at x is a pole near 90 MHz (the old comment put it above 30 MHz while the lag
+       network's capacitors held it near 11.5 MHz), so it adds almost nothing to the rejection.
      - ``square`` bench: ``h3_rej_db``, ``h3_rej_x_db``
    * - Power-up with the carrier running was not covered.
      - Reliability
      - A ``powerup`` bench of the whole circuit from all nodes at zero, both supplies ramped in
        5 us with the carrier on and the code loaded afterwards, prints the output settling time
        and the three node common modes against vcm.
-     - ``powerup`` bench, rows ``powerup_settle`` and ``powerup_cm_*``
+     - ``powerup`` bench, rows ``powerup_settle`` and ``powerup_cm_*`` in
+       ``signoff/long/powerup.toml`` (``make powerup``, outside CI because of its run time)
    * - The plan's vcm window did not fit the circuit.
      - Costs loss and THD at slow
      - It was replaced by a headroom rule: every transistor of a unit keeps 50 mV beyond its Vdsat

@@ -70,6 +70,11 @@ loop at a time with a 1 GH inductor, keeps a replica of the load gates on the cm
 dummy outputs through a copy of vcm, and sets rshunt so that the operating point converges at
 slow_cold.
 
+That bench held nodes 1 and 2 at vcm while it opened node L, so it never saw that node L's
+common mode is fed back through nodes 1 and 2. The loops are now opened inside the whole filter,
+at the joins between each cmfb output and its load gates, with the extracted gyrator in place,
+and the loop gain is taken from two injections (a voltage and a current) at the cut.
+
 Output amplitude
 ----------------
 
@@ -132,9 +137,7 @@ The first folded unit put the PMOS cascodes in triode at slow, because vcm rose 
 made wider (lower Vdsat), and the common-mode reference was changed from a large drop to a
 larger Vgs plus a smaller drop, which holds vcm near 0.5 V. The cmfb sense pairs (W/L = 1/3) then
 left their tails no room at that vcm, the loops opened and every node sat near 0.25 V. They are
-now W/L = 2. The cascode bias is a narrow diode of the cascodes' own length. Its drift with
-temperature still costs margin: at slow with code 1111 the cascodes keep only about 30 mV
-beyond Vdsat at the swing peak.
+now W/L = 2. The cascode bias is a narrow diode of the cascodes' own length.
 
 Trim range of the folded unit
 -----------------------------
@@ -144,3 +147,71 @@ pair's gm tracked the trimmed bias, and it shrank to -17.7 % and +16.6 % at fast
 sweep of the 16 codes showed that the range grows as the pair's density falls below the core's.
 The core transistor was returned to 5 um and the pair set to 10.5 um, which gives -20.8 % to
 -21.8 % and +20.4 % to +21.4 %, with steps of 2.84 to 2.95 %, at the four corners.
+
+Cascode bias drift
+------------------
+
+The folding nodes must sit close under vdd at slow, where the top sources and cascodes both have
+their largest Vdsat, and yet leave the top sources 50 mV at slow_cold. Three cascode biases were
+tried on the single-unit bench at code 1111, and each let the top sources' margin grow from cold
+to hot instead of holding it:
+
+- a triode PMOS under the diode (the usual low-voltage cascode bias): 75 mV at slow_cold, 160 mV
+  at slow
+- a narrow diode of the cascodes' own length (kept): 45 to 53 mV at slow_cold, 83 to 98 mV at slow
+- a copy of the reference diode with an rppd shift below it: 12 to 56 mV at slow_cold, 32 to
+  103 mV at slow, depending on the resistor
+
+vcm could not be pulled down at 125 C to make room either. Sweeps of the vcm reference (the Vgs
+device from 1 to 40 um and its current from 0.7 to 2.1 I_b) kept vcm at slow 40 to 70 mV above
+slow_cold. The headroom bench therefore reads -92 mV at slow with code 1111, where the cascode
+reaches triode at the top of the output swing, and the row stands on the pending list.
+
+Doubled degeneration
+--------------------
+
+Unit HD3 at the 150 mV swing was -40 dBc at typical and -34 dBc at fast with code 0001, because
+the pair carried only about 4 uA against a 2.3 uA signal. Doubling every resistor of the
+degeneration (with the bias reference as two copies in parallel, so the currents stayed) gave
+-52 dBc, and the trim steps were set again to 2.8 to 2.92 %. The whole filter then lost 2.3 dB at
+typical and 2.9 dB at slow with the code held, and code 7 sat 4.6 % from code 8: the 330 and
+660 kohm legs are distributed RC lines with a corner near 5 MHz. It was reverted. The tails were
+raised to 2.1 I_b instead, which gives -47.5 dBc at typical and -42 dBc at fast for about 0.02 mW.
+
+Common-mode loops of the folded unit
+------------------------------------
+
+With the fold, each loop runs from cmc through the common-mode sources into the folding nodes and
+out through the cascodes. The first folded filter's loops crossed over at 8 to 25 MHz with
+margins from -65 to 56 deg, and a square-carrier run at slow_cold swung node L's common mode from
+0.08 to 0.87 V. Three things were changed:
+
+- the fixed part of the folding sources was made large enough (30 um / 2 um) that the
+  common-mode part sits at mid range at every corner; before that the nodes sat 80 to 180 mV
+  below vcm and the loops had almost no gain
+- the common-mode part went back to L = 1 um, because at L = 2 um its gates put a pole on cmc
+  near 7 MHz
+- the sense pairs went to W/L = 1 and their tails to 1.2 I_b, and nodes L and 2 got 1.5 and 1 pF
+  a side to ground (node 1 has 1.9 pF)
+
+The cmloop bench then gives 51 to 83 deg at the four corners.
+
+vcm and the attenuator
+----------------------
+
+With the shunt arms tapped to vcm, the square carrier pushed its edges into vcm, and with vcm
+near 0.5 V the arms also carried up to 1.4 uA of DC from the carrier's mean. vcm moved by -14 to
++26 mV in the square bench. The shunt is now one floating resistor across x, so x takes the
+carrier's mean as its common mode and vcm carries no current. vcm was then left unbuffered,
+because it drives only gates.
+
+Start-up window
+---------------
+
+The start-up bench reads 1000 us when the held-supply copy of the bias settles outside a current
+window, so that a core that never starts cannot pass. With the buffer gone and the currents of the
+folded design, the live bias draws 12.4 uA at slow_cold, under the old 15 uA floor, and the bench
+read 1000 us for a bias that had started in 0.15 us. The floor is now 5 uA, still far above the
+leakage of a dead core. The bench loads the bias with wire estimates only. The unit gates put
+about 25 pF on vbp and 60 pF on vbn, which the 2 to 3 uA branches of the bias take several
+microseconds to charge, and only the powerup bench sees that.
