@@ -25,7 +25,7 @@ figure is simulated with its extracted netlist.
 
 The figures below are from transistors, with the gyrator drawn, extracted (capacitance only) and
 simulated in the filter, and every other block as a schematic with estimated wire loads. They come
-from `signoff run signoff/almpi.toml` in a clean clone (run 1 below), except the square-carrier
+from `signoff run signoff/almpi.toml` in a clean clone of the previous commit (run 1 below), except the square-carrier
 figures at typical, which are from `signoff sim signoff/almpi.toml square --corner typ` after the
 attenuator's shunt was reset for 150 mV (run 2). Run 1 still had the earlier shunt (output 139 mV
 at typical), so its square-carrier figures at the other corners are for an output about 7 % smaller
@@ -43,7 +43,7 @@ than the circuit now gives. The worst corner is named. The corners are typ (tt, 
 | trim range, code 0000 and 1111 against nominal gm | at most -20 %, at least +20 % | -20.80 %, +20.37 % | slow, run 1 |
 | largest trim step | under 3 % | 2.935 % | slow_cold, run 1 |
 | output fundamental, differential peak | 142.5 to 157.5 mV | 150.31 mV | typ, run 2 |
-| third-harmonic rejection, square carrier in | at least 34 dB | 33.18 dB, missed (35.0 to 38.5 dB elsewhere) | fast, run 1 |
+| third-harmonic rejection, square carrier in | at least 34 dB | 33.18 dB, missed (34.2 to 38.5 dB elsewhere) | fast, run 1 |
 | common-mode loop phase margin, nodes 1, L, 2 | at least 45 deg | 54.1, 52.1, 74.5 deg | fast, run 1 |
 | bias start-up after vdda settles (0.1 and 100 us ramps) | at most 10 us | 0.150 us | slow_cold, run 3 |
 | attenuation at 8 MHz (stretch) | at least 24 dB | 24.90 dB | fast, run 1 |
