@@ -66,7 +66,7 @@ The project's own rows, from the same runs:
 The power-up rows (output settled within 10 us of the supplies, node common modes within 50 mV
 of vcm) are in `signoff/long/powerup.toml`, run by `make powerup` and not by CI, because one corner
 takes 30 to 40 minutes with the extracted gyrator. Only its typical corner has been run on the
-present circuit (`signoff sim signoff/long/powerup.toml powerup --corner typ`, run 5): the output
+present circuit (run 5, `signoff sim` of the same powerup bench at typ from a copy of the configuration): the output
 settles 3.5 us after the supplies, and nodes 1, L and 2 end -5.1, +0.3 and -0.9 mV from vcm.
 
 Rows that are missed, and every part of the specification that is not built yet, are listed with
