@@ -52,8 +52,8 @@ def read_table(path, columns, complex_values=False):
 
 # TRANSIENT
 
-def harmonics(time, signal, f0, periods, count):
-    """Peak amplitudes of harmonics 1..count over the last `periods` periods."""
+def checked_record(time, signal):
+    """A transient record as float arrays, refused unless 1-D, finite and increasing in time."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.ndim != 1 or time.shape != signal.shape or time.size < 4:
@@ -62,6 +62,12 @@ def harmonics(time, signal, f0, periods, count):
         raise ValueError("non-finite sample")
     if not np.all(np.diff(time) > 0):
         raise ValueError("time axis is not increasing")
+    return time, signal
+
+
+def harmonics(time, signal, f0, periods, count):
+    """Peak amplitudes of harmonics 1..count over the last `periods` periods."""
+    time, signal = checked_record(time, signal)
     if not (math.isfinite(f0) and f0 > 0):
         raise ValueError("f0 must be positive")
     if int(periods) != periods or periods < 1 or int(count) != count or count < 1:

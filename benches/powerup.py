@@ -24,14 +24,7 @@ CODE = 8
 
 def period_amplitudes(time, signal, frequency, start=0.0, points=256):
     """Start times and fundamental amplitudes of every whole period of `frequency` from `start`."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 4:
-        raise ValueError("time and signal must be 1-D, of equal length, with at least 4 points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("non-finite sample")
-    if not np.all(np.diff(time) > 0):
-        raise ValueError("time axis is not increasing")
+    time, signal = measure.checked_record(time, signal)
     if not (math.isfinite(frequency) and frequency > 0):
         raise ValueError("frequency must be positive")
     period = 1 / frequency
