@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check signoff square gmid clean gds powerup
+.PHONY: all check signoff square gmid clean gds powerup logic flow
 
 all: build/trim_latch.spice gds
 
@@ -15,11 +15,20 @@ gds: build/gds/gyrator.gds
 build/gds/gyrator.gds: $(wildcard layout/*.py) cells/gm_unit.spice cells/degeneration.spice cells/cmfb.spice cells/gyrator.spice
 	$(PYTHON) -m layout.gyrator gyrator --gds build/gds --pcells build/layout
 
-# unit tests, every sign-off configuration, the open rows, and pytest's count again to close the log
+# unit tests, every sign-off configuration side by side, the open rows, and pytest's count again to close the log
 check: all
 	@mkdir -p build
 	@set -o pipefail; $(PYTHON) -m pytest -q 2>&1 | tee build/pytest.log; echo $$? > build/pytest.status
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; echo $$status > build/signoff.status
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rm -f build/$$name.signoff.log build/$$name.signoff.status; \
+		(signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/$$name.signoff.log; \
+		test "$$(cat build/$$name.signoff.status 2>/dev/null)" = 0 || status=1; \
+	done; echo $$status > build/signoff.status
 	@echo "signoff/pending:"; cat signoff/pending
 	@echo "pytest: $$(grep -oE '[0-9]+ passed' build/pytest.log | tail -1 | cut -d' ' -f1) passed, $$(grep -oE '[0-9]+ failed' build/pytest.log | tail -1 | cut -d' ' -f1 | grep . || echo 0) failed"
 	@test "$$(cat build/pytest.status)" = 0 && test "$$(cat build/signoff.status)" = 0
@@ -40,3 +49,10 @@ clean:
 # the power-up run at every corner, kept out of CI because each corner takes 30 to 40 minutes
 powerup: all
 	signoff run signoff/long/powerup.toml
+
+# trim_latch in Icarus, and through the stock OpenROAD flow
+logic:
+	$(PYTHON) -m benches.logic
+
+flow:
+	logic/flow.sh

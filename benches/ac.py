@@ -18,8 +18,9 @@ def main():
     for name, value in (("untrimmed", UNTRIMMED), ("held", code)):
         lines += [*common.select_code(value, corner.vddd), "ac dec 100 1meg 20meg",
                   "let gain=db((v(outp)-v(outn))/(v(xp)-v(xn)))", f"wrdata {name}.txt gain"]
-    deck = common.ac_circuit(corner.header, corner.netlist, "{vdd}", "{vddd}")
-    deck += ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    circuit = common.ac_circuit(corner.header, corner.netlist, "{vdd}", "{vddd}")
+    start = common.operating_point(circuit, corner.folder, UNTRIMMED, corner.vddd, "corner_op")
+    deck = circuit + common.KLU + f'.include "{start}"\n' + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
     log = common.run(deck, corner.folder, "corner")
 
     # FIGURES

@@ -125,14 +125,17 @@ def open_joins(filter_text, ports):
     return "\n".join(lines) + "\n", {suffix: nets[ports.index(gate)] for suffix, gate, _ in LOOPS}
 
 
-def deck(corner, filter_path, filter_ports, gates):
+def open_circuit(corner, filter_path, filter_ports):
     circuit = common.ac_circuit(corner.header, corner.netlist, "{vdd}", "{vddd}")
     joined = f'.include "{common.ROOT}/cells/filter.spice"'
     if circuit.count(joined) != 1:
         raise SystemExit("the ac circuit no longer includes cells/filter.spice once")
     circuit = circuit.replace(joined, f'.include "{filter_path}"')
     name, nets = connections(circuit, "filter", filter_ports)
+    return circuit, name, nets
 
+
+def deck(circuit, name, nets, gates, nodeset):
     # the carrier's differential test signal is off, so only the injection drives the circuit
     # node common modes are taken against the net on the filter's vcm port
     lines = ["alter vp acmag=0", "alter vn acmag=0", "op",
@@ -145,7 +148,8 @@ def deck(corner, filter_path, filter_ports, gates):
                   f"wrdata loop{suffix}_v.txt gate", f"alter @v.{name}.vj{suffix}[acmag]=0",
                   f"alter @i.{name}.ij{suffix}[acmag]=1", SWEEP, f"let current=i(v.{name}.vj{suffix})",
                   f"wrdata loop{suffix}_i.txt current", f"alter @i.{name}.ij{suffix}[acmag]=0"]
-    return circuit + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    deck = circuit + common.KLU + f'.include "{nodeset}"\n'
+    return deck + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
 def main():
@@ -158,7 +162,9 @@ def main():
     filter_path.write_text(text)
     results = corner.folder / RESULTS
     results.unlink(missing_ok=True)
-    common.run(deck(corner, filter_path, filter_ports, gates), corner.folder, "cmloop")
+    circuit, name, nets = open_circuit(corner, filter_path, filter_ports)
+    start = common.operating_point(circuit, corner.folder, 8, corner.vddd, "cmloop_op")
+    common.run(deck(circuit, name, nets, gates, start), corner.folder, "cmloop")
     log = results.read_text()
 
     # OPERATING POINT

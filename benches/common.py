@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -13,6 +14,9 @@ TARGET_HZ = 4.0e6
 SEARCH_TARGET_HZ = 4.06e6
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
+# KLU solves the extracted gyrator in about two thirds of the time. It breaks .noise, so it stays
+# out of the shared circuit and goes only into decks that run op, ac and tran.
+KLU = ".option klu\n"
 # a missing vector is only a warning in ngspice, and the run goes on with nothing in its place
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"unable to open|undefined parameter|could not find|too (few|many) parameters|"
@@ -149,14 +153,55 @@ def select_code(code, vddd):
     return [f"alter v{bit} dc={vddd * level:g}" for bit, level in enumerate(code_bits(code))]
 
 
-def peak_of_codes(header, netlist, folder, codes, start=1.5e6, stop=7e6):
+def operating_point(circuit, folder, code, vddd, name):
+    """Run one operating point of a circuit at a code and return a .nodeset file of its node voltages.
+
+    ngspice starts every analysis from a cold operating point, which takes the extracted gyrator
+    about 900 iterations of gmin stepping. From these node voltages it takes a few, and a nodeset
+    is released once the solution converges, so the answer is unchanged.
+    """
+    deck = circuit + KLU
+    deck += ".control\nset num_threads=1\n" + "\n".join(select_code(code, vddd))
+    deck += f"\nop\nset filetype=ascii\nwrite {name}.raw all\n.endc\n.end\n"
+    run(deck, folder, name)
+    path = Path(folder) / f"{name}_nodeset.spice"
+    path.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in node_voltages(Path(folder) / f"{name}.raw")))
+    return path
+
+
+def node_voltages(raw):
+    """(node, volts) of every circuit node in an ASCII operating-point file, device-internal nodes left out."""
+    lines = Path(raw).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at, values_at = lines.index("Variables:") + 1, lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise SystemExit(f"{raw} is not an ASCII operating-point file") from None
+    names = [lines[names_at + index].split() for index in range(count)]
+    values = lines[values_at:values_at + count]
+    if len(values) != count or any(len(fields) != 3 for fields in names):
+        raise SystemExit(f"{raw} has {len(values)} values for {count} variables")
+    values[0] = values[0].split()[-1]
+    voltages = []
+    for (_, name, kind), value in zip(names, values):
+        if kind != "voltage" or "#" in name:
+            continue
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        voltages.append((node, float(value)))
+    if not voltages:
+        raise SystemExit(f"{raw} holds no node voltage")
+    return voltages
+
+
+def peak_of_codes(header, netlist, folder, codes, nodeset, name="search", start=1.5e6, stop=7e6):
     """Peak frequency for each code, from one ngspice run at the header's corner."""
     lines = []
     for code in codes:
         lines += [*select_code(code, SEARCH_VDD), f"ac dec 100 {start:g} {stop:g}",
                   "let gain=db((v(outp)-v(outn))/(v(xp)-v(xn)))", f"wrdata code{code}.txt gain"]
-    deck = ac_circuit(header, netlist, SEARCH_VDD, SEARCH_VDD) + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
-    run(deck, folder, "search")
+    deck = ac_circuit(header, netlist, SEARCH_VDD, SEARCH_VDD) + KLU + f'.include "{nodeset}"\n'
+    deck += ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    run(deck, folder, name)
     peaks = {}
     for code in codes:
         freq, gain = measure.read_table(Path(folder) / f"code{code}.txt", 1)
@@ -164,20 +209,34 @@ def peak_of_codes(header, netlist, folder, codes, start=1.5e6, stop=7e6):
     return peaks
 
 
+def bracket(peaks, target):
+    """The run codes next to the target, (low, high), or None for an end code that the target lies beyond."""
+    codes = sorted(peaks)
+    below = [code for code in codes if peaks[code] < target]
+    above = [code for code in codes if peaks[code] >= target]
+    if not below or not above:
+        return None
+    return below[-1], above[0]
+
+
 def search_code(corner):
     """The code whose peak is nearest the search target at the corner's process, 27 C and 1.2 V.
 
-    The peak rises with the code, so the end codes and a bisection between them find it in six
-    runs instead of sixteen. The peaks that were run are returned with the code.
+    The end codes and the neighbours of the mid code are run first. While the target is not yet
+    between two adjacent codes, the next anchor is read off the two codes around it (the peak goes
+    about as the log of the code's gm), and it and its neighbours are run from its own operating
+    point. The peaks that were run are returned with the code.
     """
     header = search_header(corner)
-    peaks = peak_of_codes(header, corner.netlist, corner.folder, [0, 15])
-    low, high = 0, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        peaks.update(peak_of_codes(header, corner.netlist, corner.folder, [middle]))
-        if peaks[middle] < SEARCH_TARGET_HZ:
-            low = middle
-        else:
-            high = middle
-    return measure.nearest_code({low: peaks[low], high: peaks[high]}, SEARCH_TARGET_HZ), peaks
+    circuit = ac_circuit(header, corner.netlist, SEARCH_VDD, SEARCH_VDD)
+    peaks, anchor = {}, 8
+    while True:
+        start = operating_point(circuit, corner.folder, anchor, SEARCH_VDD, f"search_op{anchor}")
+        codes = [code for code in (anchor - 1, anchor, anchor + 1, 0, 15) if 0 <= code <= 15 and code not in peaks]
+        peaks.update(peak_of_codes(header, corner.netlist, corner.folder, sorted(set(codes)), start, f"search{anchor}"))
+        around = bracket(peaks, SEARCH_TARGET_HZ)
+        if around is None or around[1] - around[0] == 1:
+            return measure.nearest_code(peaks, SEARCH_TARGET_HZ), peaks
+        low, high = around
+        share = math.log(SEARCH_TARGET_HZ / peaks[low]) / math.log(peaks[high] / peaks[low])
+        anchor = min(max(round(low + share * (high - low)), low + 1), high - 1)

@@ -76,7 +76,7 @@ def transient(corner, filter_path, reference):
 .include "{common.ROOT}/cells/filter.spice"
 .include "{common.ROOT}/cells/almpi.spice"
 .option rshunt=1e12
-
+{common.KLU}
 * SUPPLIES
 VA vdda 0 pwl(0 0 {RAMP:.6g} {{vdd}})
 VD vddd 0 pwl(0 0 {RAMP:.6g} {{vddd}})

@@ -19,7 +19,7 @@ def transient(corner, code):
 .include "{common.ROOT}/cells/filter.spice"
 .include "{common.ROOT}/cells/almpi.spice"
 .option rshunt=1e12
-
+{common.KLU}
 * SUPPLIES
 VA vdda 0 {{vdd}}
 VD vddd 0 {{vddd}}

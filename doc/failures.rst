@@ -215,3 +215,29 @@ read 1000 us for a bias that had started in 0.15 us. The floor is now 5 uA, stil
 leakage of a dead core. The bench loads the bias with wire estimates only. The unit gates put
 about 25 pF on vbp and 60 pF on vbn, which the 2 to 3 uA branches of the bias take several
 microseconds to charge, and only the powerup bench sees that.
+
+Trim end room and drift
+-----------------------
+
+The project's end-room row asks that the search target lie at least 1.5 % inside the peaks of
+codes 0000 and 1111 at each corner's process, and the drift row that the peak move under 3 % from
+27 C and 1.2 V to the corner with the code held. The last whole run reads 1.36 % end room at slow
+and slow_cold (1.53 % at fast) and -6.16 % drift at slow. Three changes were tried on them:
+
+- the ladder capacitors were set with the extracted gyrator so that the typical mid code sits
+  near 4.13 MHz, which balanced the room between slow (1.36 %) and fast (1.53 %)
+- the search target was moved 1.5 % above 4.00 MHz, which centres the drift between -40 C and
+  125 C in the specification's window and keeps the slow peak at 3.772 MHz, inside 3.76 MHz
+- the core transistor and the pair were resized for range (see Trim range of the folded unit),
+  which took the trim from -17.7 % and +16.6 % to -20.8 % and +20.4 % at its worst corner
+
+The room cannot grow much further while every step stays under the specification's 3 %. The
+passive spread alone (rppd and MIM each within 10 %) moves the peak by a ratio of 1.49, and the
+trim's gm ratio from code 0000 to 1111 is 1.546 at both fast and slow_cold, which leaves 3.5 % in
+all, of which the MOS corners take about 0.6 %. The steps fall from 2.92 % to 2.82 % of the
+nominal gm across the codes (the unit's gm grows more slowly than the degeneration's
+conductance), so uniform steps at the present largest step would add only about 0.25 % a side,
+and wider steps would spend the margin of the specification's own step row. The drift at 125 C
+comes from rppd's own coefficient (about -1.7 %) and from the pair's gm and gm/go falling with
+temperature, and is the same at every code. Both rows stay on the pending list with their best
+figures.

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from benches import common
@@ -65,3 +67,49 @@ def test_missing_environment_stops(monkeypatch):
 def test_ngspice_error_stops(tmp_path):
     with pytest.raises(SystemExit):
         common.run("* broken\nR1 a 0 1k\n.control\nop\nprint v(nonexistent)\n.endc\n.end\n", tmp_path, "broken")
+
+
+# OPERATING POINT
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_node_voltages_keep_circuit_nodes_only():
+    voltages = dict(common.node_voltages(CASES / "operating_point_ascii.txt"))
+    assert voltages == pytest.approx({"vdda": 1.2, "xf.xg.net_2_35": 0.0134205, "vcm": 0.545772})
+
+
+def test_node_voltages_refuse_a_short_file(tmp_path):
+    text = (CASES / "operating_point_ascii.txt").read_text().splitlines()
+    path = tmp_path / "short.raw"
+    path.write_text("\n".join(text[:-2]) + "\n")
+    with pytest.raises(SystemExit):
+        common.node_voltages(path)
+
+
+# SEARCH
+
+def peak_law(code):
+    return 3.3e6 * 1.029 ** code
+
+
+@pytest.mark.parametrize("scale", [0.8, 0.95, 1.0, 1.07, 1.2, 1.3])
+def test_search_finds_the_nearest_code_from_few_runs(tmp_path, monkeypatch, scale):
+    ran = []
+    monkeypatch.setattr(common, "operating_point", lambda circuit, folder, code, vddd, name: f"{name}.spice")
+    monkeypatch.setattr(common, "ac_circuit", lambda *args: "")
+
+    def peaks_of(header, netlist, folder, codes, nodeset, name):
+        ran.extend(codes)
+        return {code: scale * peak_law(code) for code in codes}
+
+    monkeypatch.setattr(common, "peak_of_codes", peaks_of)
+    code, peaks = common.search_code(corner_in(tmp_path))
+    every = {value: scale * peak_law(value) for value in range(16)}
+    assert code == min(every, key=lambda value: abs(every[value] - common.SEARCH_TARGET_HZ))
+    assert {0, 15} <= set(peaks) and len(ran) == len(set(ran)) and len(ran) <= 11
+
+
+def test_bracket_is_none_beyond_an_end_code():
+    assert common.bracket({0: 4.2e6, 15: 5.0e6}, 4.06e6) is None
+    assert common.bracket({0: 3.0e6, 7: 4.0e6, 15: 5.0e6}, 4.06e6) == (7, 15)

@@ -1,0 +1,2 @@
+create_clock -name trim_load -period 50 -waveform {0 25.5} [get_ports trim_load]
+set_input_delay -clock trim_load -clock_fall -max 10 [get_ports {d0 d1 d2 d3 rst_n}]
