@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check signoff square gmid clean gds powerup logic flow
+.PHONY: all check signoff square gmid clean gds powerup logic flow curves plots
 
 all: build/trim_latch.spice gds
 
@@ -56,3 +56,14 @@ logic:
 
 flow:
 	logic/flow.sh
+
+# the datasheet's curves at every corner, two at a time (about 13 minutes), then their records and trim table
+CURVES_RUN := signoff sim signoff/long/curves.toml curves --corner typ,slow,fast,slow_cold -j 2
+
+curves: all
+	$(CURVES_RUN)
+	$(PYTHON) -m doc.collect build/signoff/curves.sim.curves --command "$(CURVES_RUN)"
+
+# the datasheet's pictures from doc/records, naming every record that is missing
+plots:
+	$(PYTHON) -m doc.plots
