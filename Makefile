@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check signoff square gmid clean gds powerup logic flow curves plots
+.PHONY: all check signoff square gmid clean gds powerup logic flow curves plots yield sweep noise
 
 all: build/trim_latch.spice gds
 
@@ -67,3 +67,15 @@ curves: all
 # the datasheet's pictures from doc/records, naming every record that is missing
 plots:
 	$(PYTHON) -m doc.plots
+
+# the model's 10,000 mismatch draws at slow_cold, holding the slow code
+yield: all
+	$(PYTHON) -m model.records yield
+
+# the model's output and THD against carrier amplitude and duty cycle, every corner
+sweep: all
+	$(PYTHON) -m model.records sweep
+
+# the model's output noise at typ and slow, an estimate from .noise
+noise: all
+	$(PYTHON) -m model.records noise

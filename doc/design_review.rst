@@ -138,7 +138,9 @@ extracted gyrator, unless the row says schematic.
        5 us with the carrier on and the code loaded afterwards, prints the output settling time
        and the three node common modes against vcm.
      - ``powerup`` bench, rows ``powerup_settle`` and ``powerup_cm_*`` in
-       ``signoff/long/powerup.toml`` (``make powerup``, outside CI because of its run time)
+       ``signoff/long/powerup.toml`` (``make powerup``, outside CI because of its run time). Run
+       by ``signoff sim`` at all four corners on the present circuit: settled in 2 to 9 us, node
+       common modes within 18.6 mV of vcm, no second state.
    * - The plan's vcm window did not fit the circuit.
      - Costs loss and THD at slow
      - It was replaced by a headroom rule: every transistor of a unit keeps 50 mV beyond its Vdsat

@@ -25,7 +25,7 @@ figure is simulated with its extracted netlist.
 
 The figures below are from transistors, with the gyrator drawn, extracted (capacitance only) and
 simulated in the filter, and every other block as a schematic with estimated wire loads. They come
-from `signoff run signoff/almpi.toml` in a clean clone of the previous commit (run 1 below), except the square-carrier
+from `signoff run signoff/almpi.toml` in a clean clone of commit 8fb8bb9 (run 1 below), except the square-carrier
 figures at typical, which are from `signoff sim signoff/almpi.toml square --corner typ` after the
 attenuator's shunt was reset for 150 mV (run 2). Run 1 still had the earlier shunt (output 139 mV
 at typical), so its square-carrier figures at the other corners are for an output about 7 % smaller
@@ -48,16 +48,21 @@ than the circuit now gives. The worst corner is named. The corners are typ (tt, 
 | bias start-up after vdda settles (0.1 and 100 us ramps) | at most 10 us | 0.150 us | slow_cold, run 3 |
 | attenuation at 8 MHz (stretch) | at least 24 dB | 24.90 dB | fast, run 1 |
 | gyrator peak after trim, extracted (own configuration, DRC 0, LVS matched) | 3.76 to 4.24 MHz | 3.772 MHz (4.021 to 4.115 MHz elsewhere), SIGNOFF PASS | slow, run 4 |
+| model peak against the transistors, same corner and code | within 2 % | +0.32 % (-0.28 to +0.06 % elsewhere) | fast, run 7 |
+| trim latch testbench failures, outputs unknown after reset | 0, 0 | 0, 0 | run 8 |
+| routed trim_latch: setup and hold slack at slow and fast with a 5 % derate, violations | at least 0 ns, 0 ns, at most 0 | 14.84 ns, 0.33 ns, 0 | fast, run 8 |
 
 Run 3 is `signoff sim signoff/almpi.toml startup` after the bench's live-current floor was lowered
 (run 1 read 1000 us at slow_cold because the live bias, 12.4 uA, sat under the old floor). Run 4 is
-`signoff run signoff/gyrator.toml` on the same cells.
+`signoff run signoff/gyrator.toml` on the same cells. Run 7 is `signoff sim` of the model bench at
+each corner on the same circuit, and run 8 is `signoff sim` of the logic and flow benches.
 
 The project's own rows, from the same runs:
 
 | row | limit | worst figure | where, run |
 |---|---|---|---|
 | unit gm/go (printed, `trim.gm_go`) | budget 100 | 153 | slow, run 1 |
+| the model's loss at the held code (`model.loss_db`) | at most 2.0 dB | 0.62 dB | slow, run 7 |
 | vcm held under the carrier (ac, square) | within 10 mV | 0.002 mV, -2.47 mV | slow, run 1 |
 | trim end room | at least 1.5 % | 1.36 %, missed | slow and slow_cold, run 1 |
 | trim drift with the code held | within 3 % | -6.16 %, missed | slow, run 1 |
@@ -65,20 +70,33 @@ The project's own rows, from the same runs:
 
 The power-up rows (output settled within 10 us of the supplies, node common modes within 50 mV
 of vcm) are in `signoff/long/powerup.toml`, run by `make powerup` and not by CI, because one corner
-takes 30 to 40 minutes with the extracted gyrator. Only its typical corner has been run on the
-present circuit (run 5, `signoff sim` of the same powerup bench at typ from a copy of the configuration): the output
-settles 3.5 us after the supplies, and nodes 1, L and 2 end -5.1, +0.3 and -0.9 mV from vcm.
+takes 15 to 18 minutes with the extracted gyrator. They are met at every corner on the present
+circuit:
+
+| corner | settling after the supplies | node 1, L, 2 common mode against vcm | run |
+|---|---|---|---|
+| typ | 3.5 us | -5.1, +0.3, -0.9 mV | run 5 |
+| slow | 5.75 us | -1.4, -7.1, -5.9 mV | run 6 |
+| fast | 2.0 us | -18.6, -5.6, -8.3 mV | run 6 |
+| slow_cold | 9.0 us | +15.3, +11.7, +12.0 mV | run 6 |
+
+Run 5 is `signoff sim` of the powerup bench at typ from a copy of the configuration. Run 6 is
+`signoff sim signoff/long/powerup.toml powerup` at slow, fast and slow_cold, after the bench's
+transient moved to KLU. slow_cold settles 1 us inside the limit, because the unit gates put about
+25 pF on vbp and 60 pF on vbn, which the bias branches take several microseconds to charge.
 
 Rows that are missed, and every part of the specification that is not built yet, are listed with
 their reason in `signoff/pending`, which `make check` prints.
 
 ## Setting up and running
 
-The project needs ngspice 45, Yosys with read_slang, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3.11 with numpy, scipy, matplotlib, gdstk and pytest, a Python with KLayout's module in
-`$PYTHON_EXE` (it renders the kit's PCells for the layout), and the sign-off command `signoff`. `signoff` judges every figure
-against the specification's limits; only its last line `SIGNOFF PASS` means signed off, and the
-project is at `SIGNOFF OPEN` while `signoff/pending` has rows.
+The project needs ngspice 45, Yosys with read_slang, Icarus Verilog 13, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME` (ihp-sg13g2 platform), KLayout, the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib, gdstk and pytest, a Python with KLayout's
+module in `$PYTHON_EXE` (it renders the kit's PCells for the layout), and the sign-off command
+`signoff`. `signoff` judges every figure against the specification's limits. Only its last line
+`SIGNOFF PASS` means signed off, and the project is at `SIGNOFF OPEN` while `signoff/pending` has
+rows.
 
 On a fresh machine:
 
@@ -88,12 +106,36 @@ make check      # unit tests, then signoff run on every configuration in signoff
 ```
 
 `make square` searches the trim code at 27 C and 1.2 V, loads it through the trim latch, and
-prints `vout_mv`, `thd_dbc`, `h3_rej_db` and `power_mw`. `make gds` draws the gyrator into
-`build/gds/gyrator.gds`, and `make powerup` runs the power-up rows. `make check` is what CI runs.
-Every bench now simulates the extracted gyrator. Run 1, with the power-up bench still inside it,
-had run for 85 minutes on 8 cores when this was written, 45 of them in the power-up bench, which is
-why that bench moved to `make powerup`. Without it a whole run is expected to take about an hour,
-well over the 30 minutes aimed at.
+prints `vout_mv`, `thd_dbc`, `h3_rej_db` and `power_mw`. `make check` is what CI runs, and it runs
+the two configurations side by side. Other targets:
+
+| target | what it does |
+|---|---|
+| `make gds` | draws the gyrator into `build/gds/gyrator.gds` |
+| `make logic` | the trim latch's self-checking testbench and reset test in Icarus |
+| `make flow` | trim_latch through the stock OpenROAD flow in `build/flow`, with slack at slow and fast |
+| `make powerup` | the power-up rows at every corner (30 to 40 minutes a corner) |
+| `make curves` | the datasheet's response and peak-against-code records at every corner, from transistors |
+| `make yield` | the model's 10,000 mismatch draws at slow_cold, holding the slow code |
+| `make sweep` | the model's output and THD against carrier amplitude and duty cycle, every corner |
+| `make noise` | the model's output noise at typ and slow, an estimate from .noise |
+| `make plots` | the datasheet's pictures from `doc/records`, naming any record that is missing |
+
+The records of `make curves`, `make yield`, `make sweep` and `make noise` are committed in
+`doc/records`, each with the command that made it on its first line. The datasheet and the notes
+on the model (Model of errors and noise) are in `doc/`.
+
+### Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project. It must turn a passing
+item into a failing one.
+
+| fault | slip | caught by |
+|---|---|---|
+| `cmfb_polarity` | the cmfb diode takes its current from the output sense transistors, so every common-mode loop turns positive | `spec:cm_loop_node2` in `signoff/almpi.toml`, after `make gds` redraws the gyrator |
+| `live_dummies` | the common-centroid dummies keep the terminals of the device they flank | `lvs` in `signoff/gyrator.toml` |
+| `reset_bit_order` | the reset code is written onto the outputs in reverse bit order (0001 for 1000) | `spec:logic_bench` in `signoff/almpi.toml` |
+| `cascode_bias_sink` | the sink under the cascode bias diode is given twice its width, which drops vbpc and raises every unit's output conductance about eightfold at slow | `spec:model_loss` (the model's own loss at the held code) in `signoff/almpi.toml`, at slow |
 
 ## Contents
 
@@ -101,12 +143,13 @@ well over the 30 minutes aimed at.
 |---|---|
 | `cells/` | hand-written SPICE, one block a file: gm_unit, degeneration, cmfb, bias, atten, gyrator, filter, almpi |
 | `layout/` | the gdstk script that draws the gyrator from the kit's PCells at the sizes in `cells/`, and its picture (`doc/gyrator_layout.png`) |
-| `rtl/`, `logic/` | trim_latch in SystemVerilog, and its synthesis to sg13g2 cells as a SPICE netlist in `build/` |
+| `rtl/`, `logic/` | trim_latch in SystemVerilog, its synthesis to sg13g2 cells as a SPICE netlist in `build/`, its testbench and reset test, its SDC, and the OpenROAD flow script (`logic/flow.sh`, settings in `logic/flow/`) |
 | `design/` | the pi network and its integrated form (`pi.py`), and the gm/ID tables with their generator |
-| `benches/` | testbenches: `ac`, `square`, `cmloop` and `powerup` run the whole filter or circuit, `headroom` one unit at the swing peaks, `trim` and `startup` are plain decks |
-| `signoff/` | the sign-off configurations (`almpi.toml` for every row, `gyrator.toml` for the drawn gyrator), their copies of the locked limits, and the open rows |
-| `doc/` | the design review table and the notes on design failures |
-| `tests/` | pytest cases for the pi network, the measurement code, the benches' helpers and the trim latch netlist |
+| `model/` | the model of errors and noise: the ladder from measured block admittances, its time model, and the records |
+| `benches/` | testbenches: `ac`, `square`, `cmloop`, `curves` and `powerup` run the whole filter or circuit, `model` the block runs and the model, `headroom` one unit at the swing peaks, `logic` and `flow` the trim latch, `trim` and `startup` are plain decks |
+| `signoff/` | the sign-off configurations (`almpi.toml` for every row, `gyrator.toml` for the drawn gyrator, `long/` for the power-up rows and the curves), their copies of the locked limits, and the open rows |
+| `doc/` | the datasheet, the model notes, the design review table, the notes on design failures, the records and the pictures |
+| `tests/` | pytest cases for the pi network, the model, the measurement code, the benches' helpers, the datasheet scripts and the trim latch netlist; planted faults in `tests/faults/` |
 
 ## Design notes
 
@@ -115,7 +158,7 @@ These points differ from the plan and are kept in the cells and benches:
 - Every unit is folded. The NMOS pair drives PMOS cascodes whose sources sit about 0.25 V under
   vdd, and each output has an NMOS sink cascoded from vcm. A plain degenerated pair cannot pass the
   intrinsic gain of its own device (about 24 for sg13_lv nmos at L = 1 um), and the fold gives gm/go
-  of 150 to 250. The input lag network of the first circuit is gone.
+  of 153 to 322 on the trim bench over the four corners (run 1). The input lag network of the first circuit is gone.
 - The folding sources are split into a fixed part on vbp (about three quarters) and a
   common-mode part on the node's cmc. All three cmfbs sit in the gyrator and leave it on their own
   ports (`cm1_fb`, `cm2_fb`, `cml_fb`), which the filter joins to the load-gate nets. Nodes 1, L and
@@ -124,8 +167,17 @@ These points differ from the plan and are kept in the cells and benches:
   vcm and the cascode bias vbpc come from the bias cell.
 - The ladder capacitors are set with the extracted gyrator in the filter, and the typical mid code
   peaks near 4.13 MHz, so that the trim's end codes sit on either side of the corner spread.
-- The trim search keeps the code whose peak at 27 C and 1.2 V is nearest 4.06 MHz, found by
-  bisection (the peak rises with the code). With the code held the peak falls about 6 % at 125 C and
-  rises about 3 % at -40 C.
+- The trim search keeps the code whose peak at 27 C and 1.2 V is nearest 4.06 MHz. It runs the
+  end codes and the neighbours of 1000 first, then reads the next code off the two codes around
+  the target and runs it with its neighbours, until the target lies between adjacent codes. With
+  the code held the peak falls about 6 % at 125 C and rises about 3 % at -40 C.
+- A cold operating point of the filter with the extracted gyrator takes about 900 Newton
+  iterations of gmin stepping (some 15 s), and ngspice repeats it before every analysis. The ac,
+  cmloop and trim-search decks therefore solve one operating point first and include its node
+  voltages as `.nodeset` lines, which brings each later one down to a few iterations. A nodeset is
+  released once the solution converges, so the figures do not move: `signoff sim` of ac at typ
+  and slow, and of cmloop and square at typ, printed the same figures as before to the last digit.
+  Those decks and the square carrier's transient use KLU, which is kept out of any deck that runs
+  `.noise`.
 - The two low trim bits are series segments at the centre of the degeneration and share a small
   resistor, so their steps stay equal; bits 2 and 3 are parallel legs.
