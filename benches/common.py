@@ -193,13 +193,15 @@ def node_voltages(raw):
     return voltages
 
 
-def peak_of_codes(header, netlist, folder, codes, nodeset, name="search", start=1.5e6, stop=7e6):
+def peak_of_codes(header, netlist, folder, codes, nodeset=None, name="search", start=1.5e6, stop=7e6):
     """Peak frequency for each code, from one ngspice run at the header's corner."""
     lines = []
     for code in codes:
         lines += [*select_code(code, SEARCH_VDD), f"ac dec 100 {start:g} {stop:g}",
                   "let gain=db((v(outp)-v(outn))/(v(xp)-v(xn)))", f"wrdata code{code}.txt gain"]
-    deck = ac_circuit(header, netlist, SEARCH_VDD, SEARCH_VDD) + KLU + f'.include "{nodeset}"\n'
+    deck = ac_circuit(header, netlist, SEARCH_VDD, SEARCH_VDD) + KLU
+    if nodeset:
+        deck += f'.include "{nodeset}"\n'
     deck += ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
     run(deck, folder, name)
     peaks = {}
@@ -222,21 +224,21 @@ def bracket(peaks, target):
 def search_code(corner):
     """The code whose peak is nearest the search target at the corner's process, 27 C and 1.2 V.
 
-    The end codes and the neighbours of the mid code are run first. While the target is not yet
+    The end codes are run first, each from a cold operating point. While the target is not yet
     between two adjacent codes, the next anchor is read off the two codes around it (the peak goes
     about as the log of the code's gm), and it and its neighbours are run from its own operating
     point. The peaks that were run are returned with the code.
     """
     header = search_header(corner)
     circuit = ac_circuit(header, corner.netlist, SEARCH_VDD, SEARCH_VDD)
-    peaks, anchor = {}, 8
+    peaks = peak_of_codes(header, corner.netlist, corner.folder, [0, 15], name="search_ends")
     while True:
-        start = operating_point(circuit, corner.folder, anchor, SEARCH_VDD, f"search_op{anchor}")
-        codes = [code for code in (anchor - 1, anchor, anchor + 1, 0, 15) if 0 <= code <= 15 and code not in peaks]
-        peaks.update(peak_of_codes(header, corner.netlist, corner.folder, sorted(set(codes)), start, f"search{anchor}"))
         around = bracket(peaks, SEARCH_TARGET_HZ)
         if around is None or around[1] - around[0] == 1:
             return measure.nearest_code(peaks, SEARCH_TARGET_HZ), peaks
         low, high = around
         share = math.log(SEARCH_TARGET_HZ / peaks[low]) / math.log(peaks[high] / peaks[low])
         anchor = min(max(round(low + share * (high - low)), low + 1), high - 1)
+        start = operating_point(circuit, corner.folder, anchor, SEARCH_VDD, f"search_op{anchor}")
+        codes = [code for code in (anchor - 1, anchor, anchor + 1) if low < code < high]
+        peaks.update(peak_of_codes(header, corner.netlist, corner.folder, codes, start, f"search{anchor}"))

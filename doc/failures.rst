@@ -221,8 +221,9 @@ Trim end room and drift
 
 The project's end-room row asks that the search target lie at least 1.5 % inside the peaks of
 codes 0000 and 1111 at each corner's process, and the drift row that the peak move under 3 % from
-27 C and 1.2 V to the corner with the code held. The last whole run reads 1.36 % end room at slow
-and slow_cold (1.53 % at fast) and -6.16 % drift at slow. Three changes were tried on them:
+27 C and 1.2 V to the corner with the code held. The clean-clone CI run of commit 0278832 reads
+1.36 % end room at slow and slow_cold (1.53 % at fast) and -6.16 % drift at slow. Three changes
+were tried on them:
 
 - the ladder capacitors were set with the extracted gyrator so that the typical mid code sits
   near 4.13 MHz, which balanced the room between slow (1.36 %) and fast (1.53 %)

@@ -99,7 +99,7 @@ def test_search_finds_the_nearest_code_from_few_runs(tmp_path, monkeypatch, scal
     monkeypatch.setattr(common, "operating_point", lambda circuit, folder, code, vddd, name: f"{name}.spice")
     monkeypatch.setattr(common, "ac_circuit", lambda *args: "")
 
-    def peaks_of(header, netlist, folder, codes, nodeset, name):
+    def peaks_of(header, netlist, folder, codes, nodeset=None, name="search"):
         ran.extend(codes)
         return {code: scale * peak_law(code) for code in codes}
 
@@ -107,7 +107,7 @@ def test_search_finds_the_nearest_code_from_few_runs(tmp_path, monkeypatch, scal
     code, peaks = common.search_code(corner_in(tmp_path))
     every = {value: scale * peak_law(value) for value in range(16)}
     assert code == min(every, key=lambda value: abs(every[value] - common.SEARCH_TARGET_HZ))
-    assert {0, 15} <= set(peaks) and len(ran) == len(set(ran)) and len(ran) <= 11
+    assert {0, 15} <= set(peaks) and len(ran) == len(set(ran)) and len(ran) <= 8
 
 
 def test_bracket_is_none_beyond_an_end_code():

@@ -25,48 +25,45 @@ figure is simulated with its extracted netlist.
 
 The figures below are from transistors, with the gyrator drawn, extracted (capacitance only) and
 simulated in the filter, and every other block as a schematic with estimated wire loads. They come
-from `signoff run signoff/almpi.toml` in a clean clone of commit 8fb8bb9 (run 1 below), except the square-carrier
-figures at typical, which are from `signoff sim signoff/almpi.toml square --corner typ` after the
-attenuator's shunt was reset for 150 mV (run 2). Run 1 still had the earlier shunt (output 139 mV
-at typical), so its square-carrier figures at the other corners are for an output about 7 % smaller
-than the circuit now gives. The worst corner is named. The corners are typ (tt, 1.2 V, 27 C), slow
-(ss, 1.08 V, 125 C, wcs), fast (ff, 1.32 V, -40 C, bcs) and slow_cold (ss, 1.08 V, -40 C, wcs).
+from run 9, `bash .ci/run` on a clean clone of commit 0278832 with the shared folder beside it
+(33 minutes on 8 cores), which runs `signoff run` on both configurations. The worst corner is
+named. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C, wcs), fast (ff, 1.32 V,
+-40 C, bcs) and slow_cold (ss, 1.08 V, -40 C, wcs). The datasheet gives min, typical and max for
+every row.
 
-| row of the specification | limit | worst figure | where, run |
+| row of the specification | limit | worst figure | where |
 |---|---|---|---|
-| peak frequency after trim | 3.76 to 4.24 MHz | 3.772 MHz (4.021 to 4.115 MHz elsewhere) | slow, run 1 |
-| untrimmed insertion loss at the peak | at most 2.0 dB | 0.197 dB | slow, run 1 |
-| attenuation at 12 MHz against the peak, after trim | at least 34 dB | 36.96 dB | slow_cold, run 1 |
-| THD with the square carrier, after trim | at most -33 dBc | -42.48 dBc (stretch -40 dBc met) | fast, run 1 |
-| mismatch yield at slow_cold, 40 samples holding the slow code | at least 0.95 | 1.00 (40 of 40, peaks 3.937 to 4.069 MHz, sigma 0.83 %) | slow_cold, run 1 |
-| power from vdda, buffers excluded | at most 0.8 mW | 0.785 mW | typ, run 2 |
-| trim range, code 0000 and 1111 against nominal gm | at most -20 %, at least +20 % | -20.80 %, +20.37 % | slow, run 1 |
-| largest trim step | under 3 % | 2.935 % | slow_cold, run 1 |
-| output fundamental, differential peak | 142.5 to 157.5 mV | 150.31 mV | typ, run 2 |
-| third-harmonic rejection, square carrier in | at least 34 dB | 33.18 dB, missed (34.2 to 38.5 dB elsewhere) | fast, run 1 |
-| common-mode loop phase margin, nodes 1, L, 2 | at least 45 deg | 54.1, 52.1, 74.5 deg | fast, run 1 |
-| bias start-up after vdda settles (0.1 and 100 us ramps) | at most 10 us | 0.150 us | slow_cold, run 3 |
-| attenuation at 8 MHz (stretch) | at least 24 dB | 24.90 dB | fast, run 1 |
-| gyrator peak after trim, extracted (own configuration, DRC 0, LVS matched) | 3.76 to 4.24 MHz | 3.772 MHz (4.021 to 4.115 MHz elsewhere), SIGNOFF PASS | slow, run 4 |
-| model peak against the transistors, same corner and code | within 2 % | +0.32 % (-0.28 to +0.06 % elsewhere) | fast, run 7 |
-| trim latch testbench failures, outputs unknown after reset | 0, 0 | 0, 0 | run 8 |
-| routed trim_latch: setup and hold slack at slow and fast with a 5 % derate, violations | at least 0 ns, 0 ns, at most 0 | 14.84 ns, 0.33 ns, 0 | fast, run 8 |
+| peak frequency after trim | 3.76 to 4.24 MHz | 3.772 MHz (4.021 to 4.115 MHz elsewhere) | slow |
+| untrimmed insertion loss at the peak | at most 2.0 dB | 0.197 dB | slow |
+| attenuation at 12 MHz against the peak, after trim | at least 34 dB | 36.96 dB | slow_cold |
+| THD with the square carrier, after trim | at most -33 dBc | -41.91 dBc (stretch -40 dBc met) | fast |
+| mismatch yield at slow_cold, 40 samples holding the slow code | at least 0.95 | 1.00 (40 of 40, peaks 3.937 to 4.069 MHz, sigma 0.83 %) | slow_cold |
+| power from vdda, buffers excluded | at most 0.8 mW | 0.785 mW | typ |
+| trim range, code 0000 and 1111 against nominal gm | at most -20 %, at least +20 % | -20.80 %, +20.37 % | slow |
+| largest trim step | under 3 % | 2.935 % | slow_cold |
+| output fundamental, differential peak | 142.5 to 157.5 mV | 150.31 mV | typ |
+| third-harmonic rejection, square carrier in | at least 34 dB | 32.67 dB, missed (33.73 dB at slow_cold also missed, 35.0 and 38.6 dB at typ and slow) | fast |
+| common-mode loop phase margin, nodes 1, L, 2 | at least 45 deg | 54.1, 52.1, 74.5 deg | fast |
+| bias start-up after vdda settles (0.1 and 100 us ramps) | at most 10 us | 0.150 us | slow_cold |
+| attenuation at 8 MHz (stretch) | at least 24 dB | 24.90 dB | fast |
+| gyrator peak after trim, extracted (own configuration, DRC 0, LVS matched) | 3.76 to 4.24 MHz | 3.772 MHz (4.021 to 4.115 MHz elsewhere), SIGNOFF PASS | slow |
+| model peak against the transistors, same corner and code | within 2 % | +0.32 % (-0.28 to +0.06 % elsewhere) | fast |
+| trim latch testbench failures, outputs unknown after reset | 0, 0 | 0, 0 | Icarus |
+| routed trim_latch: setup and hold slack at slow and fast with a 5 % derate, violations | at least 0 ns, 0 ns, at most 0 | 14.84 ns, 0.33 ns, 0 | OpenROAD |
 
-Run 3 is `signoff sim signoff/almpi.toml startup` after the bench's live-current floor was lowered
-(run 1 read 1000 us at slow_cold because the live bias, 12.4 uA, sat under the old floor). Run 4 is
-`signoff run signoff/gyrator.toml` on the same cells. Run 7 is `signoff sim` of the model bench at
-each corner on the same circuit, and run 8 is `signoff sim` of the logic and flow benches.
+The project's own rows, from the same run:
 
-The project's own rows, from the same runs:
-
-| row | limit | worst figure | where, run |
+| row | limit | worst figure | where |
 |---|---|---|---|
-| unit gm/go (printed, `trim.gm_go`) | budget 100 | 153 | slow, run 1 |
-| the model's loss at the held code (`model.loss_db`) | at most 2.0 dB | 0.62 dB | slow, run 7 |
-| vcm held under the carrier (ac, square) | within 10 mV | 0.002 mV, -2.47 mV | slow, run 1 |
-| trim end room | at least 1.5 % | 1.36 %, missed | slow and slow_cold, run 1 |
-| trim drift with the code held | within 3 % | -6.16 %, missed | slow, run 1 |
-| headroom at the swing peaks, codes 0000 and 1111 | at least 50 mV | -92.3 mV, missed (PMOS cascode at code 1111) | slow, run 1 |
+| unit gm/go (printed, `trim.gm_go`) | budget 100 | 153 | slow |
+| the model's loss at the held code (`model.loss_db`) | at most 2.0 dB | 0.62 dB | slow |
+| vcm held under the carrier (ac, square) | within 10 mV | 0.002 mV, -2.47 mV | slow_cold, slow |
+| trim end room | at least 1.5 % | 1.36 %, missed | slow and slow_cold |
+| trim drift with the code held | within 3 % | -6.16 %, missed | slow |
+| headroom at the swing peaks, codes 0000 and 1111 | at least 50 mV | -92.3 mV, missed (PMOS cascode at code 1111) | slow |
+
+All four planted faults were caught in run 9 (below), and `signoff/gyrator.toml` ended SIGNOFF
+PASS. `signoff/almpi.toml` ends SIGNOFF OPEN, because the missed rows stand on the pending list.
 
 The power-up rows (output settled within 10 us of the supplies, node common modes within 50 mV
 of vcm) are in `signoff/long/powerup.toml`, run by `make powerup` and not by CI, because one corner
@@ -80,7 +77,8 @@ circuit:
 | fast | 2.0 us | -18.6, -5.6, -8.3 mV | run 6 |
 | slow_cold | 9.0 us | +15.3, +11.7, +12.0 mV | run 6 |
 
-Run 5 is `signoff sim` of the powerup bench at typ from a copy of the configuration. Run 6 is
+Run 5 is `signoff sim` of the powerup bench at typ from a copy of the configuration, on the same
+circuit as run 9. Run 6 is
 `signoff sim signoff/long/powerup.toml powerup` at slow, fast and slow_cold, after the bench's
 transient moved to KLU. slow_cold settles 1 us inside the limit, because the unit gates put about
 25 pF on vbp and 60 pF on vbn, which the bias branches take several microseconds to charge.
@@ -158,7 +156,8 @@ These points differ from the plan and are kept in the cells and benches:
 - Every unit is folded. The NMOS pair drives PMOS cascodes whose sources sit about 0.25 V under
   vdd, and each output has an NMOS sink cascoded from vcm. A plain degenerated pair cannot pass the
   intrinsic gain of its own device (about 24 for sg13_lv nmos at L = 1 um), and the fold gives gm/go
-  of 153 to 322 on the trim bench over the four corners (run 1). The input lag network of the first circuit is gone.
+  of 153 to 322 on the trim bench over the four corners (run 9). The input lag
+  network of the first circuit is gone.
 - The folding sources are split into a fixed part on vbp (about three quarters) and a
   common-mode part on the node's cmc. All three cmfbs sit in the gyrator and leave it on their own
   ports (`cm1_fb`, `cm2_fb`, `cml_fb`), which the filter joins to the load-gate nets. Nodes 1, L and
@@ -168,8 +167,8 @@ These points differ from the plan and are kept in the cells and benches:
 - The ladder capacitors are set with the extracted gyrator in the filter, and the typical mid code
   peaks near 4.13 MHz, so that the trim's end codes sit on either side of the corner spread.
 - The trim search keeps the code whose peak at 27 C and 1.2 V is nearest 4.06 MHz. It runs the
-  end codes and the neighbours of 1000 first, then reads the next code off the two codes around
-  the target and runs it with its neighbours, until the target lies between adjacent codes. With
+  end codes first, then reads the next code off the two codes around the target and runs it with
+  its neighbours, until the target lies between adjacent codes. With
   the code held the peak falls about 6 % at 125 C and rises about 3 % at -40 C.
 - A cold operating point of the filter with the extracted gyrator takes about 900 Newton
   iterations of gmin stepping (some 15 s), and ngspice repeats it before every analysis. The ac,
