@@ -216,6 +216,33 @@ leakage of a dead core. The bench loads the bias with wire estimates only. The u
 about 25 pF on vbp and 60 pF on vbn, which the 2 to 3 uA branches of the bias take several
 microseconds to charge, and only the powerup bench sees that.
 
+Third-harmonic rejection of the folded circuit
+----------------------------------------------
+
+The clean-clone CI run of commit 0278832 reads 32.67 dB at fast and 33.73 dB at slow_cold, against
+34 dB, and 35.0 and 38.6 dB at typ and slow. The output's third harmonic at fast is -42.2 dBc (a
+square's share of -9.5 dB less 32.67 dB), while the ladder alone passes the carrier's own third
+harmonic at -46.5 dBc (36.98 dB of attenuation at 12 MHz from x). The rest is made in the units.
+Its size depends on its phase against the ladder's part, which no run here separates: from
+-50 dBc in phase to -44 dBc in quadrature. The units' share grows with the output, which follows
+vddd through the rail-to-rail carrier and reaches 173 mV at fast against 150 mV at typ, and the
+constant-gm tails carry about 20 % less current at -40 C.
+
+At the -44 dBc end, the units would have to lose about 2.3 dB, which needs more current in
+their pairs. The tails carry 4.2 of each unit's 7 I_b, so they were raised from 2.1 to 2.4 I_b
+(42 to 48 um) with the fixed folding sources from 30 to 32.6 um, the gyrator redrawn, and the
+square bench run at fast and typ (``signoff sim signoff/almpi.toml square --corner fast,typ`` on a
+copy):
+
+- typ: 35.65 dB (from 35.00), with the code moving from 0111 to 0101, and power 0.813 mW, over the
+  specification's 0.8 mW
+- fast: 31.48 dB (from 32.67). The code shift at typ means the larger pair gm raised the unit gm
+  by about two steps (6 %). fast already holds code 0000 and cannot follow, so its peak should lie
+  about that much further above 4 MHz, where the ladder passes more of the carrier's third
+  harmonic (the square bench prints no peak, so this is inferred, not measured)
+
+The change was not kept. The row stays on the pending list with 32.67 dB.
+
 Trim end room and drift
 -----------------------
 
