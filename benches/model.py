@@ -68,7 +68,7 @@ def is_mismatch(header):
 def transistor_peak(corner, code):
     lines = [*common.select_code(code, corner.vddd), "ac dec 100 1meg 20meg",
              "let gain=db((v(outp)-v(outn))/(v(xp)-v(xn)))", "wrdata filter.txt gain"]
-    deck = common.ac_circuit(corner.header, corner.netlist, "{vdd}", "{vddd}") + ".option klu\n"
+    deck = common.ac_circuit(corner.header, corner.netlist, "{vdd}", "{vddd}") + common.KLU
     deck += ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
     common.run(deck, corner.folder, "filter")
     freq, gain = measure.read_table(corner.folder / "filter.txt", 1)

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from doc import electrical
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typ", "slow", "fast", "slow_cold")
 KINDS = {"response": ("freq_hz", "x_db", "x_deg", "drive_db", "drive_deg"),
@@ -98,15 +100,6 @@ def trim_table(records, corners, made_by):
     return "\n".join(lines)
 
 
-def rewrite(datasheet, body):
-    text = Path(datasheet).read_text()
-    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
-        raise CollectError(f"{datasheet} needs exactly one '{START}' line before one '{END}' line")
-    head, rest = text.split(START, 1)
-    _, tail = rest.split(END, 1)
-    Path(datasheet).write_text(f"{head}{START}\n\n{body}\n\n{END}{tail}")
-
-
 def collect(folder, command, records, corners=CORNERS, datasheet=None):
     records = Path(records)
     found = {(kind, corner): find(folder, kind, corner) for kind in KINDS for corner in corners}
@@ -123,7 +116,7 @@ def collect(folder, command, records, corners=CORNERS, datasheet=None):
             csv.writer(stream, lineterminator="\n").writerows([header, *decimated(rows)])
         written.append(path)
     if datasheet:
-        rewrite(datasheet, trim_table(records, corners, command))
+        electrical.rewrite(datasheet, trim_table(records, corners, command), START, END, CollectError)
     return written
 
 

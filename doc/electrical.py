@@ -158,13 +158,14 @@ def tables(lines, run_label, config):
     return "\n".join(text)
 
 
-def rewrite(datasheet, body):
+def rewrite(datasheet, body, start=START, end=END, error=TableError):
+    """Replace what lies between the two marker comments of the datasheet."""
     text = Path(datasheet).read_text()
-    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
-        raise TableError(f"{datasheet} needs exactly one '{START}' line before one '{END}' line")
-    head, rest = text.split(START, 1)
-    _, tail = rest.split(END, 1)
-    Path(datasheet).write_text(f"{head}{START}\n\n{body}\n\n{END}{tail}")
+    if text.count(start) != 1 or text.count(end) != 1 or text.index(start) > text.index(end):
+        raise error(f"{datasheet} needs exactly one '{start}' line before one '{end}' line")
+    head, rest = text.split(start, 1)
+    _, tail = rest.split(end, 1)
+    Path(datasheet).write_text(f"{head}{start}\n\n{body}\n\n{end}{tail}")
 
 
 def main(argv=None):

@@ -44,7 +44,7 @@ def _head(corner, title, klu):
     lines = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
     # KLU is left out of every deck that runs .noise, because ngspice's noise analysis breaks with it
     if klu:
-        lines.append(".option klu")
+        lines.append(common.KLU.strip())
     lines += [".option rshunt=1e12", "", "* SUPPLY AND TRIM", "VA vdda 0 {vdd}"]
     return lines
 
