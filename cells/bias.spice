@@ -5,7 +5,11 @@
 * trim and the temperature; XM1 runs at a higher density than the pairs, which keeps the trim range at
 * every corner
 XM1 core core vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM2 vbp core nr vss sg13_lv_nmos w=40u l=1u ng=4 as=6.8p ad=6.8p ps=46.8u pd=46.8u
+* K = 32, so that the degeneration, now 1.4 times longer, still carries about the current of the first bias
+XM2 x2 core nr vss sg13_lv_nmos w=160u l=1u ng=16 as=27.2p ad=27.2p ps=187.2u pd=187.2u
+* XM2 has a gm/gds near 23 at L = 1 um, so without a cascode its drain followed vbp and the supply, and
+* the current moved 4 % from 1.2 V to 1.08 V; the cascode holds its drain near 0.28 V
+XM2C vbp vcm x2 vss sg13_lv_nmos w=20u l=0.5u ng=2 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 XD1 nr vss t0 t1 t2 t3 vss degeneration
 * L = 2 um, because the 56 folding sources that mirror this diode put about 25 pF on vbp and a longer
 * mirror made the whole bias settle in several microseconds after a code change
@@ -25,11 +29,10 @@ XM6 start vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd
 XM7 start core vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * COMMON-MODE REFERENCE
-* one NMOS Vgs plus about 2.1 I_b through one copy of the trimmed reference; the Vgs falls with
-* temperature as the drop rises, which holds vcm near 0.5 V from -40 C to 125 C for the folded units
-* vcm is not buffered, because it drives only gates (cmfb references and unit cascodes); the current is
-* twice what the drop needs through one copy, so the node settles in about 1 us under its 4 pF of gates
-XM8 vcm vbp vdd vdd sg13_lv_pmos w=17u l=2u ng=2 as=3.23p ad=3.23p ps=20.38u pd=20.38u
+* one NMOS Vgs plus 1.5 I_b through one copy of the trimmed reference; the Vgs falls with temperature
+* as the drop rises, which holds vcm between 0.53 and 0.59 V at slow for the folded units
+* vcm is not buffered, because it drives only gates (cmfb references, unit cascodes and XM2C)
+XM8 vcm vbp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 as=2.28p ad=2.28p ps=14.38u pd=14.38u
 XM9 vcm vcm nv vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XD2 nv vss t0 t1 t2 t3 vss degeneration
 
