@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check signoff square gmid clean gds powerup logic flow curves plots yield sweep noise
+.PHONY: all check signoff square gmid clean gds powerup logic flow curves plots yield sweep noise crossed
 
 all: build/trim_latch.spice gds
 
@@ -79,3 +79,8 @@ sweep: all
 # the model's output noise at typ and slow, an estimate from .noise
 noise: all
 	$(PYTHON) -m model.records noise
+
+# the shortest benches at the crossed corners (ff hot at 1.08 V, ff against wcs passives, ss against bcs
+# passives, ss hot at 1.32 V), outside CI
+crossed: all
+	signoff run signoff/long/crossed.toml

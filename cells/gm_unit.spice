@@ -1,19 +1,10 @@
 .subckt gm_unit inp inn outp outn cmc vbn vbp vbpc vcm t0 t1 t2 t3 vdd vss
 
-* INPUT LAG
-* 19 kohm and 30 fF at each gate, with the gate's own 43 fF, lag the unit about 2 deg at 4 MHz, which
-* cancels the lead of the drawn degeneration; a lag at the folding nodes moved with the cascodes'
-* signal current instead, and made third harmonic
-XRI1 inp g1 vss rppd w=0.5u l=37.14u
-XRI2 inn g2 vss rppd w=0.5u l=37.14u
-XCI1 g1 vss cap_cmim w=4.47u l=4.47u
-XCI2 g2 vss cap_cmim w=4.47u l=4.47u
-
 * INPUT PAIR
 * the pair's drains are folded into PMOS cascodes, so its own low gds no longer sets the output conductance
 * 14 um keeps Vgs low enough for the tails at -40 C with vcm near 0.5 V
-XM1 fn g1 s1 vss sg13_lv_nmos w=14u l=1u ng=2 as=2p ad=2p ps=13.38u pd=13.38u
-XM2 fp g2 s2 vss sg13_lv_nmos w=14u l=1u ng=2 as=2p ad=2p ps=13.38u pd=13.38u
+XM1 fn inp s1 vss sg13_lv_nmos w=14u l=1u ng=2 as=2p ad=2p ps=13.38u pd=13.38u
+XM2 fp inn s2 vss sg13_lv_nmos w=14u l=1u ng=2 as=2p ad=2p ps=13.38u pd=13.38u
 
 * SPLIT TAILS
 * 2.1 times the 2 um reference, so Vdsat stays low and input common mode barely moves the current

@@ -269,3 +269,54 @@ and wider steps would spend the margin of the specification's own step row. The 
 comes from rppd's own coefficient (about -1.7 %) and from the pair's gm and gm/go falling with
 temperature, and is the same at every code. Both rows stay on the pending list with their best
 figures.
+
+Rework for the end room, the drift and the third harmonic, reverted
+-------------------------------------------------------------------
+
+A rework of the bias, the degeneration and the unit met the end room at every corner and moved
+the drift and the third-harmonic rejection part of the way, and then latched at power-up at
+slow_cold. It was reverted, and the cells are those of the circuit before it. Its figures below
+come from single-bench runs (``signoff sim signoff/almpi.toml BENCH --corner X``) and from the
+trim bench run by hand at ss with its temperature and supply set.
+
+- **Supply drift of the core.** At code 14 the unit gm fell 1.9 % from 1.2 V to 1.08 V at 27 C,
+  and 3.5 % from 27 C to 125 C at 1.2 V. The supply part came from the core's K device: XM2 has
+  a gm/gds near 23 at L = 1 um, its drain sits on vbp, and the 0.12 V lower supply moved I_b by
+  4 %. A cascode on XM2, with its gate on the top of a second diode stacked on XM1, cut the supply
+  part to -0.9 % and the unit's drift at code 14 from -5.1 % to -4.3 %. A cascode gated from vcm
+  gave -3.0 %, but the core then waited for vcm and vcm for the core. PMOS cascodes on XM3 and
+  XM17 left the supply part at -1.07 %, and L = 2 um for XM1 and XM2 shrank the trim range at
+  fast to -17.9 % and +16.8 %.
+- **Lead of the trim legs.** A closed leg's distributed RC leads the unit at 4 MHz by 0.72 deg
+  (bit 2) and 0.44 deg (bit 3), so at ss and 27 C the codes run from -1.18 deg (0000) to
+  -0.24 deg (1111). This lowers the Q of every code with bit 2 set (peak gain 0.3 to 0.7 dB
+  lower) and the peak of the high codes: the peak ratio of codes 1111 and 0000 is 1.520 against a
+  gm ratio of 1.536, which is most of the end room missing at slow. Splitting each leg 1/6, 2/3,
+  1/6 around its two switches left one sixth hanging on each source of an open leg, whose
+  capacitance matches the closed leg's lead, and brought codes 0000 and 1111 within 0.05 deg.
+  The leg switches went from 1 and 2 um to 4 and 8 um, whose lower on-resistance kept the steps
+  at the carries into bits 2 and 3 from falling at ss and 125 C.
+- **Longer degeneration.** At the same tail current a longer degeneration leaves the pair a
+  smaller swing, so every resistor of the degeneration and of its copies in the bias was made
+  1.4 times longer (K = 32 kept I_b), and the ladder capacitors were scaled with the unit gm
+  (14.5 uS against 18.7 uS). The filter then lost 1.3 dB at typical, and the model built from
+  the block runs reproduced it (1.34 dB): the gyrator's units, measured in place with the
+  extracted wiring, led the schematic unit by 1.5 deg against 0.4 deg before. A MIM capacitor on
+  each folding node (40 fF, then 140 fF) restored the loss but not the third harmonic: at fast
+  the rejection from x in transient was 4.6 dB under the AC attenuation at 12 MHz (31.52 against
+  36.09 dB), because the folding pole moves with the cascode's signal current. An rppd and MIM
+  lag at each gate (19 kohm and 30 fF) replaced it.
+- **Where it ended.** With the cascode still gated from vcm and the ladder recentred, the ac bench
+  gave end room of 3.55 % at slow and
+  slow_cold and 3.91 % at fast, drift of -4.06 % at slow and +1.19 % at fast, and loss of -0.5 to
+  -0.6 dB. The square bench gave third-harmonic rejection of 33.31 dB at fast, 33.21 dB at
+  slow_cold and 35.74 dB at typ, 0.694 mW at typ, and 150.4 mV at typ after the attenuator's
+  shunt went to 41.2 kohm. The headroom bench read -49.3 mV at slow.
+- **Power-up latch.** The power-up bench at slow_cold then ended with nodes 1 and 2 about 0.5 V
+  above vcm and node L about 0.44 V below it, and no output. The bias came up over about 12 us,
+  and the nodes ran away as vcm reached its final value. The same latch came with the vcm
+  reference current raised back to 2.1 I_b, with the tail reference doubled, with both, and with
+  the K device uncascoded, so it belongs to the reworked unit and ladder rather than to the bias.
+  Its cause was not found, and the rework was reverted. The open middle pieces of the split
+  legs had also stopped the cmloop bench's operating point at fast with KLU, which 10 GOhm
+  shunts fixed.

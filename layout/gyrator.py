@@ -31,10 +31,12 @@ CMFB_PLAN = [
     ["XM7"],
 ]
 UNIT_PLAN = [
-    ["XCI1", "XCI2"],
-    [["XRI1", "XRI2"]],
     "ptap",
     ("XM1", "XM2"),
+    "ptap",
+    ["XM11", "XM12"],
+    ["XM7", "XM9", "XM10", "XM8"],
+    ["XM5", "XM6"],
     "ptap",
     ["XM13", "XM3", "XM4", "XM14"],
     "ptap",
@@ -42,11 +44,7 @@ UNIT_PLAN = [
     "ptap",
     [["XD.XR1", "XD.XR2"]],
     [["XD.XR3"], ["XD.XR4"], ["XD.XR5"]],
-    [["XD.XR6", "XD.XR8", "XD.XR9", "XD.XR7", "XD.XR10", "XD.XR11"]],
-    "ptap",
-    ["XM11", "XM12"],
-    ["XM7", "XM9", "XM10", "XM8"],
-    ["XM5", "XM6"],
+    [["XD.XR6", "XD.XR7"]],
 ]
 
 PLANS = {"cmfb": CMFB_PLAN, "gm_unit": UNIT_PLAN}

@@ -85,6 +85,21 @@ circuit as run 9. Run 6 is
 transient moved to KLU. slow_cold settles 1 us inside the limit, because the unit gates put about
 25 pF on vbp and 60 pF on vbn, which the bias branches take several microseconds to charge.
 
+The shortest bench of each block was also run at corners that cross the specification's ranges:
+ff at 1.08 V and 125 C with bcs passives (fast_hot_low), ff at 1.32 V and -40 C with wcs passives
+(fast_wcs), ss at 1.08 V and 125 C with bcs passives (slow_bcs) and ss at 1.32 V and 125 C
+(slow_hot_high). Run 12 is `signoff run signoff/long/crossed.toml` (`make crossed`) on the same
+circuit as run 9. It found:
+
+| bench | worst figure | where |
+|---|---|---|
+| trim range, code 1111 | +19.98 %, missed (at least +20 %) | fast_hot_low |
+| trim range, code 0000, and largest step | -20.39 %, 2.927 % | fast_hot_low, fast_wcs |
+| bias start-up | 0.13 us | slow_bcs |
+| headroom at the swing peaks | -126.0 mV and -78.7 mV, missed (PMOS cascodes at code 1111) | slow_bcs, fast_hot_low |
+
+The ac and cmloop benches of the whole filter were not run at these corners.
+
 Rows that are missed, and every part of the specification that is not built yet, are listed with
 their reason in `signoff/pending`, which `make check` prints.
 
@@ -115,6 +130,7 @@ the two configurations side by side. Other targets:
 | `make logic` | the trim latch's self-checking testbench and reset test in Icarus |
 | `make flow` | trim_latch through the stock OpenROAD flow in `build/flow`, with slack at slow and fast |
 | `make powerup` | the power-up rows at every corner (30 to 40 minutes a corner) |
+| `make crossed` | the trim, start-up and headroom benches at the crossed corners (`signoff/long/crossed.toml`) |
 | `make curves` | the datasheet's response and peak-against-code records at every corner, from transistors |
 | `make yield` | the model's 10,000 mismatch draws at slow_cold, holding the slow code |
 | `make sweep` | the model's output and THD against carrier amplitude and duty cycle, every corner |
