@@ -81,6 +81,6 @@ noise: all
 	$(PYTHON) -m model.records noise
 
 # the shortest benches at the crossed corners (ff hot at 1.08 V, ff against wcs passives, ss against bcs
-# passives, ss hot at 1.32 V), outside CI
-crossed: all
+# passives, ss hot at 1.32 V), outside CI; they use no drawn block, so nothing is built first
+crossed:
 	signoff run signoff/long/crossed.toml
