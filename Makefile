@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check signoff square gmid clean gds powerup logic flow curves plots yield sweep noise crossed
+.PHONY: all check signoff square gmid clean gds picture powerup logic flow curves plots yield sweep noise crossed
 
 all: build/trim_latch.spice gds
 
@@ -14,6 +14,10 @@ gds: build/gds/gyrator.gds
 
 build/gds/gyrator.gds: $(wildcard layout/*.py) cells/gm_unit.spice cells/degeneration.spice cells/cmfb.spice cells/gyrator.spice
 	$(PYTHON) -m layout.gyrator gyrator --gds build/gds --pcells build/layout
+
+# the layout picture in doc/, drawn from the GDS in the kit's layer colours
+picture: gds
+	$$PYTHON_EXE -m layout.picture build/gds/gyrator.gds doc/gyrator_layout.png
 
 # unit tests, every sign-off configuration side by side, the open rows, and pytest's count again to close the log
 check: all
@@ -46,7 +50,7 @@ gmid:
 clean:
 	rm -rf build
 
-# the power-up run at every corner, kept out of CI because each corner takes 30 to 40 minutes
+# the power-up run at every corner, kept out of CI because each corner takes 15 to 30 minutes
 powerup: all
 	signoff run signoff/long/powerup.toml
 

@@ -104,8 +104,9 @@ def ac_circuit(header, netlist, vdda, vddd):
 .include "{netlist}"
 .include "{ROOT}/cells/filter.spice"
 .param vdda_volts={vdda} vddd_volts={vddd} code=8 source_ohms=150
-* 1 TOhm shunts on every node let the operating point converge at slow_cold with mismatch
-.option rshunt=1e12
+* 10 GOhm shunts on every node hold the open middle pieces of the trim legs and let the operating point
+* converge at every corner with mismatch
+.option rshunt=1e10
 .param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
 

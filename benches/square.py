@@ -18,7 +18,7 @@ def transient(corner, code):
 .include "{corner.netlist}"
 .include "{common.ROOT}/cells/filter.spice"
 .include "{common.ROOT}/cells/almpi.spice"
-.option rshunt=1e12
+.option rshunt=1e10
 {common.KLU}
 * SUPPLIES
 VA vdda 0 {{vdd}}

@@ -1,7 +1,7 @@
 * almpi unit transconductance over the 16 trim codes
 
-* the 1 TOhm shunts help the operating point at slow_cold
-.option rshunt=1e12
+* the 10 GOhm shunts on every node hold the open middle pieces of the trim legs
+.option rshunt=1e10
 
 * SUPPLY
 VA vdda 0 {vdd}

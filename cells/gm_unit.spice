@@ -1,10 +1,16 @@
 .subckt gm_unit inp inn outp outn cmc vbn vbp vbpc vcm t0 t1 t2 t3 vdd vss
 
+* INPUT LAG
+* 10 kohm into each gate lags the unit about 0.5 deg at 4 MHz, which cancels the lead that the drawn
+* wiring of the trim legs adds to the gyrator's units
+XRI1 inp g1 vss rppd w=0.5u l=19.42u
+XRI2 inn g2 vss rppd w=0.5u l=19.42u
+
 * INPUT PAIR
 * the pair's drains are folded into PMOS cascodes, so its own low gds no longer sets the output conductance
 * 14 um keeps Vgs low enough for the tails at -40 C with vcm near 0.5 V
-XM1 fn inp s1 vss sg13_lv_nmos w=14u l=1u ng=2 as=2p ad=2p ps=13.38u pd=13.38u
-XM2 fp inn s2 vss sg13_lv_nmos w=14u l=1u ng=2 as=2p ad=2p ps=13.38u pd=13.38u
+XM1 fn g1 s1 vss sg13_lv_nmos w=14u l=1u ng=2 as=2p ad=2p ps=13.38u pd=13.38u
+XM2 fp g2 s2 vss sg13_lv_nmos w=14u l=1u ng=2 as=2p ad=2p ps=13.38u pd=13.38u
 
 * SPLIT TAILS
 * 2.1 times the 2 um reference, so Vdsat stays low and input common mode barely moves the current

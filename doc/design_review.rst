@@ -27,8 +27,11 @@ test or run that now covers it. Figures quoted here come from the runs named in 
      - Blocks loss, 12 MHz and model rows
      - The two low bits are series segments at the centre of the degeneration, where the
        differential swing is near zero. Only bits 2 and 3 are parallel legs (about 150 and
-       300 kohm), switched at both ends so an open leg floats. The spread of unit phase over the
-       codes is printed; a deliberate input lag is added on top (see the output conductance row).
+       300 kohm), each split 1/6, 2/3, 1/6 with its switches between the pieces, so an open leg
+       leaves a sixth on each source whose capacitance matches a closed leg's lead. The drawn
+       legs' wiring leads every unit a further 0.4 to 0.6 deg, which a 10 kohm rppd into each gate
+       cancels (Design failures, Split trim legs on the drawn unit). The spread of unit phase over
+       the codes is printed.
      - ``trim`` bench: ``phase_spread_deg``; ``ac`` bench: ``loss_db`` and ``loss_trim_db``
    * - The loss budget counted output conductance on node L only; nodes 1 and 2 add as much,
        and more at 125 C.
@@ -113,16 +116,18 @@ extracted gyrator, unless the row says schematic.
      - Blocks the extracted peak row at slow
      - The ladder was centred on the corner spread (typical mid code near 4.13 MHz with the
        extracted gyrator). The ac bench prints ``end_room_pct`` and ``drift_pct``, held by the
-       project rows ``trim_end_room`` (at least 1.5 %) and ``trim_drift`` (within 3 %). Both are
-       still missed (1.44 % and -6.2 % at slow) and stand on the pending list.
+       project rows ``trim_end_room`` (at least 1.5 %) and ``trim_drift`` (within 3 %). The end
+       room is met since the trim legs were split and the ladder recentred; the drift is still
+       missed at slow and stands on the pending list.
      - ``ac`` bench: ``end_room_pct``, ``drift_pct``, ``peak_mhz`` at every corner
    * - The unit's output conductance was seven times its budget (gm/go 15 to 24), which set the
        loss at slow (2.26 dB) and lifted the stopband 2.1 to 2.4 dB above the prototype.
      - Blocks the loss row and the stopband shape
      - A degenerated pair cannot exceed its own intrinsic gain (24 at L = 1 um for sg13_lv nmos),
-       so the unit was folded into PMOS cascodes with cascoded NMOS sinks. gm/go is now 160 to
-       400 on the single-unit bench, the input lag network is gone, and the untrimmed loss is
-       0.03 to 0.20 dB.
+       so the unit was folded into PMOS cascodes with cascoded NMOS sinks. gm/go is now 150 to
+       320 on the single-unit bench, the first circuit's input lag network is gone (a single
+       10 kohm gate resistor now cancels the lead of the drawn trim legs), and the untrimmed loss
+       is under 0.2 dB at every corner.
      - ``trim`` bench: ``go_us``, ``gm_go``; ``ac`` bench: ``loss_db``, ``shape_2f0_db``,
        ``shape_3f0_db`` at every corner
    * - Third-harmonic rejection was taken from x, not from the carrier at the pins.

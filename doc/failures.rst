@@ -320,3 +320,50 @@ trim bench run by hand at ss with its temperature and supply set.
   Its cause was not found, and the rework was reverted. The open middle pieces of the split
   legs had also stopped the cmloop bench's operating point at fast with KLU, which 10 GOhm
   shunts fixed.
+
+Split trim legs on the drawn unit
+---------------------------------
+
+The split legs of the reverted rework were then tried alone on the present circuit: each leg of
+bits 2 and 3 in three pieces (1/6, 2/3, 1/6 of its length, 0.55 um shorter in all for the four
+extra heads) with its two switches between them, and the switches kept at 1 and 2 um. On the trim
+bench the unit's phase spread over the codes fell from 1.09 to 0.34 deg at slow_cold, with range
+and steps unchanged (largest step 2.932 % against 2.935 %), and the power-up bench at slow_cold
+settled in 8.75 us with the node common modes within 17.8 mV of vcm. So the split legs were not the
+cause of the reworked circuit's power-up latch.
+
+With the gyrator drawn, though, the ac bench lost 0.50 dB at typical (0.07 dB before), the 8 MHz
+stretch row fell to 22.64 dB at fast, and the fast search took code 0001, because code 0000 now
+peaked at 3.952 MHz at 27 C against 3.998 MHz before, which put the held peak at 4.222 MHz. The
+model bench at typical found the gyrator's units leading by +0.31 deg against -0.08 deg before.
+Extraction put 16 to 22 fF on each split node (about 2 fF of it to ground, the rest coupling
+between the stack's side risers), and a closed leg feels a capacitance at its split nodes, as an open leg feels
+one at its hanging piece, as lead. The trim bench with 18 fF on each split node in the schematic
+gave 0.61 deg more lead at code 0111 and 0.84 deg at code 0000. Two layouts were tried to lower
+it and neither did: the switches in the legs' own band with 36 um segments (12.8 and 19.2 fF on
+average for the bit 2 and bit 3 nodes) and the side risers 2.4 um apart (14.7 and 21.8 fF, a
+940 um wide gyrator, and a DRC error).
+
+The lead was cancelled instead: a 10 kohm rppd into each gate of every unit lags the unit by
+0.51 deg at typical on the trim bench (code 0111 from -0.66 to -1.17 deg), and put the gyrator's
+units at -0.37 deg in place. The ladder capacitors then had to be recentred, and the fast search
+leaves little room for it. The fast corner must hold code 0000, with the target 1.5 % inside its
+peak for the end room row and not much more: with C1, CL and C2 drawn 0.4 % larger in area than the kept
+values, the room at fast was 1.85 %, the search took code 0001 (the target lay 0.004 MHz nearer
+to it),
+and with the code held the peak rose to 4.254 MHz, over the 4.24 MHz limit. The kept capacitors
+give 1.62 % at fast and 3.02 % at slow. The attenuator's shunt went from 44.6 to 42.7 kohm for
+150 mV at typical.
+
+The third-harmonic rejection stays missed and moved little at fast: the square bench gave
+32.64 dB at fast with a 156.9 mV output (32.67 dB and 173.1 mV before) and 32.94 dB at slow_cold
+with 145.5 mV (33.73 dB and 132.1 mV before). The output now spreads less over the corners, and
+slow_cold, with the larger output, lost 0.8 dB.
+
+The kept circuit's figures are those of run 15 in the README (``make check`` on it): end room
+1.62 % at fast and 3.02 % at slow and slow_cold, the held peak 3.828 MHz at slow (3.772 MHz
+before) and 4.108 MHz at fast, untrimmed loss -0.30 to -0.11 dB, 36.10 dB at 12 MHz at fast
+(36.98 dB before), drift -6.29 % at slow, and 0.787 mW. The gate resistors cost noise: the
+model's output density at slow rose from 210 to 243 nV/rtHz. The split legs left the trim range
+at the crossed corner fast_hot_low at +19.97 %, since they change the phase of the codes and not
+their gm.

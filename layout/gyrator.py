@@ -31,6 +31,7 @@ CMFB_PLAN = [
     ["XM7"],
 ]
 UNIT_PLAN = [
+    [["XRI1", "XRI2"]],
     "ptap",
     ("XM1", "XM2"),
     "ptap",
@@ -44,7 +45,7 @@ UNIT_PLAN = [
     "ptap",
     [["XD.XR1", "XD.XR2"]],
     [["XD.XR3"], ["XD.XR4"], ["XD.XR5"]],
-    [["XD.XR6", "XD.XR7"]],
+    [["XD.XR6", "XD.XR8", "XD.XR9", "XD.XR7", "XD.XR10", "XD.XR11"]],
 ]
 
 PLANS = {"cmfb": CMFB_PLAN, "gm_unit": UNIT_PLAN}

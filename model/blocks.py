@@ -45,7 +45,7 @@ def _head(corner, title, klu):
     # KLU is left out of every deck that runs .noise, because ngspice's noise analysis breaks with it
     if klu:
         lines.append(common.KLU.strip())
-    lines += [".option rshunt=1e12", "", "* SUPPLY AND TRIM", "VA vdda 0 {vdd}"]
+    lines += [".option rshunt=1e10", "", "* SUPPLY AND TRIM", "VA vdda 0 {vdd}"]
     return lines
 
 
@@ -216,7 +216,7 @@ def read_capacitors(folder, capacitors):
 
 # NOISE
 
-RPPD = re.compile(r"(?im)^(XR\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+(w=\S+)\s+(l=\S+)[ \t]*$")
+RPPD = re.compile(r"(?im)^(XR\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+(w=\S+)\s+(l=\S+)[ \t]*$")
 
 
 def subcircuit(text, name):
@@ -227,7 +227,8 @@ def subcircuit(text, name):
 
 
 def quiet_unit(netlist_text, resistances):
-    """gm_unit with its degeneration's rppd replaced by noiseless resistors of the same value."""
+    """gm_unit with every rppd, its degeneration's and its input lag's, replaced by noiseless resistors of
+    the same value."""
     degeneration = subcircuit(netlist_text, "degeneration")
     unit = subcircuit(netlist_text, "gm_unit")
     replaced = 0
@@ -241,6 +242,7 @@ def quiet_unit(netlist_text, resistances):
     degeneration = RPPD.sub(swap, degeneration)
     if replaced == 0:
         raise ValueError("the degeneration has no rppd to quieten")
+    unit = RPPD.sub(swap, unit)
     degeneration = re.sub(r"(?im)^\.subckt\s+degeneration\b", ".subckt degeneration_quiet", degeneration)
     unit = re.sub(r"(?im)^\.subckt\s+gm_unit\b", ".subckt gm_unit_quiet", unit)
     unit = re.sub(r"(?im)\bdegeneration[ \t]*$", "degeneration_quiet", unit)
@@ -248,7 +250,8 @@ def quiet_unit(netlist_text, resistances):
 
 
 def resistor_geometries(netlist_text):
-    return sorted({(width, length) for *_, width, length in RPPD.findall(subcircuit(netlist_text, "degeneration"))})
+    found = RPPD.findall(subcircuit(netlist_text, "degeneration")) + RPPD.findall(subcircuit(netlist_text, "gm_unit"))
+    return sorted({(width, length) for *_, width, length in found})
 
 
 def resistance_deck(corner, geometries):

@@ -226,7 +226,7 @@ def test_quiet_unit_swaps_every_rppd():
     geometries = blocks.resistor_geometries(netlist)
     text = blocks.quiet_unit(netlist, {geometry: 1000.0 for geometry in geometries})
     assert "rppd" not in text
-    assert text.count("noisy=0") == len(blocks.RPPD.findall(blocks.subcircuit(netlist, "degeneration")))
+    assert text.count("noisy=0") == sum(len(blocks.RPPD.findall(blocks.subcircuit(netlist, name))) for name in ("degeneration", "gm_unit"))
     assert ".subckt gm_unit_quiet" in text and "degeneration_quiet" in text
 
 

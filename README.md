@@ -25,29 +25,28 @@ figure is simulated with its extracted netlist.
 
 The figures below are from transistors, with the gyrator drawn, extracted (capacitance only) and
 simulated in the filter, and every other block as a schematic with estimated wire loads. They come
-from run 9, `bash .ci/run` on a clean clone of commit 0278832 with the shared folder beside it
-(33 minutes on 8 cores), which runs `signoff run` on both configurations. The worst corner is
-named. The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C, wcs), fast (ff, 1.32 V,
--40 C, bcs) and slow_cold (ss, 1.08 V, -40 C, wcs). The datasheet gives min, typical and max for
-every row.
+from run 15, `make check` (the test command that CI runs) on the circuit of this commit, which runs
+`signoff run` on both configurations. The worst corner is named. The corners are typ (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 125 C, wcs), fast (ff, 1.32 V, -40 C, bcs) and slow_cold (ss, 1.08 V,
+-40 C, wcs). The datasheet gives min, typical and max for every row.
 
 | row of the specification | limit | worst figure | where |
 |---|---|---|---|
-| peak frequency after trim | 3.76 to 4.24 MHz | 3.772 MHz (4.021 to 4.115 MHz elsewhere) | slow |
-| untrimmed insertion loss at the peak | at most 2.0 dB | 0.197 dB | slow |
-| attenuation at 12 MHz against the peak, after trim | at least 34 dB | 36.96 dB | slow_cold |
-| THD with the square carrier, after trim | at most -33 dBc | -41.91 dBc (stretch -40 dBc met) | fast |
-| mismatch yield at slow_cold, 40 samples holding the slow code | at least 0.95 | 1.00 (40 of 40, peaks 3.937 to 4.069 MHz, sigma 0.83 %) | slow_cold |
-| power from vdda, buffers excluded | at most 0.8 mW | 0.785 mW | typ |
-| trim range, code 0000 and 1111 against nominal gm | at most -20 %, at least +20 % | -20.80 %, +20.37 % | slow |
-| largest trim step | under 3 % | 2.935 % | slow_cold |
-| output fundamental, differential peak | 142.5 to 157.5 mV | 150.31 mV | typ |
-| third-harmonic rejection, square carrier in | at least 34 dB | 32.67 dB, missed (33.73 dB at slow_cold also missed, 35.0 and 38.6 dB at typ and slow) | fast |
-| common-mode loop phase margin, nodes 1, L, 2 | at least 45 deg | 54.1, 52.1, 74.5 deg | fast |
+| peak frequency after trim | 3.76 to 4.24 MHz | 3.828 MHz (4.081 to 4.108 MHz elsewhere) | slow |
+| untrimmed insertion loss at the peak | at most 2.0 dB | -0.11 dB (the peak stands 0.11 to 0.30 dB above the prototype's) | slow |
+| attenuation at 12 MHz against the peak, after trim | at least 34 dB | 36.10 dB | fast |
+| THD with the square carrier, after trim | at most -33 dBc | -42.07 dBc (stretch -40 dBc met) | fast |
+| mismatch yield at slow_cold, 40 samples holding the slow code | at least 0.95 | 1.00 (40 of 40, peaks 4.013 to 4.159 MHz, sigma of the peak 0.86 %) | slow_cold |
+| power from vdda, buffers excluded | at most 0.8 mW | 0.787 mW | typ |
+| trim range, code 0000 and 1111 against nominal gm | at most -20 %, at least +20 % | -20.80 %, +20.36 % | slow |
+| largest trim step | under 3 % | 2.932 % | slow_cold |
+| output fundamental, differential peak | 142.5 to 157.5 mV | 149.81 mV | typ |
+| third-harmonic rejection, square carrier in | at least 34 dB | 32.64 dB, missed (32.94 dB at slow_cold also missed, 34.87 and 39.44 dB at typ and slow) | fast |
+| common-mode loop phase margin, nodes 1, L, 2 | at least 45 deg | 53.5, 51.2, 74.3 deg | fast |
 | bias start-up after vdda settles (0.1 and 100 us ramps) | at most 10 us | 0.150 us | slow_cold |
-| attenuation at 8 MHz (stretch) | at least 24 dB | 24.90 dB | fast |
-| gyrator peak after trim, extracted (own configuration, DRC 0, LVS matched) | 3.76 to 4.24 MHz | 3.772 MHz (4.021 to 4.115 MHz elsewhere), SIGNOFF PASS | slow |
-| model peak against the transistors, same corner and code | within 2 % | +0.32 % (-0.28 to +0.06 % elsewhere) | fast |
+| attenuation at 8 MHz (stretch) | at least 24 dB | 24.14 dB | fast |
+| gyrator peak after trim, extracted (own configuration, DRC 0, LVS matched) | 3.76 to 4.24 MHz | 3.828 MHz (4.081 to 4.108 MHz elsewhere), SIGNOFF PASS | slow |
+| model peak against the transistors, same corner and code | within 2 % | +0.30 % (-0.27 to +0.09 % elsewhere) | fast |
 | trim latch testbench failures, outputs unknown after reset | 0, 0 | 0, 0 | Icarus |
 | routed trim_latch: setup and hold slack at slow and fast with a 5 % derate, violations | at least 0 ns, 0 ns, at most 0 | 14.84 ns, 0.33 ns, 0 | OpenROAD |
 
@@ -56,49 +55,56 @@ The project's own rows, from the same run:
 | row | limit | worst figure | where |
 |---|---|---|---|
 | unit gm/go (printed, `trim.gm_go`) | budget 100 | 153 | slow |
-| the model's loss at the held code (`model.loss_db`) | at most 2.0 dB | 0.62 dB | slow |
-| vcm held under the carrier (ac, square) | within 10 mV | 0.002 mV, -2.47 mV | slow_cold, slow |
-| trim end room | at least 1.5 % | 1.36 %, missed | slow and slow_cold |
-| trim drift with the code held | within 3 % | -6.16 %, missed | slow |
+| the model's loss at the held code (`model.loss_db`) | at most 2.0 dB | 0.41 dB | fast |
+| vcm held under the carrier (ac, square) | within 10 mV | 0.001 mV, 2.92 mV | slow_cold, fast |
+| trim end room | at least 1.5 % | 1.62 % (3.02 % at slow and slow_cold) | fast |
+| trim drift with the code held | within 3 % | -6.29 %, missed | slow |
 | headroom at the swing peaks, codes 0000 and 1111 | at least 50 mV | -92.3 mV, missed (PMOS cascode at code 1111) | slow |
 
-All four planted faults were caught in run 9 (below), and `signoff/gyrator.toml` ended SIGNOFF
-PASS. `signoff/almpi.toml` ends SIGNOFF OPEN, because the missed rows stand on the pending list.
-Run 10, the same on a clean clone of commit fedd1da (the trim search from the end codes), took
-27 minutes on 8 cores and printed the same figures.
+All four planted faults were caught in run 15 (below), and `signoff/gyrator.toml` ended SIGNOFF
+PASS. `signoff/almpi.toml` ended SIGNOFF FAIL in run 15 for one reason only: the pending list still
+held the end-room row, which the run met, and signoff asks for a row under which nothing fails to
+be removed. With that row gone it ends SIGNOFF OPEN, because the missed rows stand on the pending
+list.
 
 The power-up rows (output settled within 10 us of the supplies, node common modes within 50 mV
 of vcm) are in `signoff/long/powerup.toml`, run by `make powerup` and not by CI, because one corner
-takes 15 to 18 minutes with the extracted gyrator. They are met at every corner on the present
-circuit:
+takes 15 to 30 minutes with the extracted gyrator. Run 16, `signoff sim signoff/long/powerup.toml
+powerup` at the four corners on the circuit of this commit, met them at every corner:
 
-| corner | settling after the supplies | node 1, L, 2 common mode against vcm | run |
-|---|---|---|---|
-| typ | 3.5 us | -5.1, +0.3, -0.9 mV | run 5 |
-| slow | 5.75 us | -1.4, -7.1, -5.9 mV | run 6 |
-| fast | 2.0 us | -18.6, -5.6, -8.3 mV | run 6 |
-| slow_cold | 9.0 us | +15.3, +11.7, +12.0 mV | run 6 |
+| corner | settling after the supplies | node 1, L, 2 common mode against vcm |
+|---|---|---|
+| typ | 3.5 us | -3.8, +1.3, +0.3 mV |
+| slow | 6.0 us | -0.2, -6.1, -4.8 mV |
+| fast | 2.25 us | -17.4, -4.7, -7.2 mV |
+| slow_cold | 8.75 us | +17.9, +13.7, +14.2 mV |
 
-Run 5 is `signoff sim` of the powerup bench at typ from a copy of the configuration, on the same
-circuit as run 9. Run 6 is
-`signoff sim signoff/long/powerup.toml powerup` at slow, fast and slow_cold, after the bench's
-transient moved to KLU. slow_cold settles 1 us inside the limit, because the unit gates put about
-25 pF on vbp and 60 pF on vbn, which the bias branches take several microseconds to charge.
+slow_cold settles 1.25 us inside the limit, because the unit gates put about 25 pF on vbp and
+60 pF on vbn, which the bias branches take several microseconds to charge.
 
 The shortest bench of each block was also run at corners that cross the specification's ranges:
 ff at 1.08 V and 125 C with bcs passives (fast_hot_low), ff at 1.32 V and -40 C with wcs passives
 (fast_wcs), ss at 1.08 V and 125 C with bcs passives (slow_bcs) and ss at 1.32 V and 125 C
-(slow_hot_high). Run 12 is `signoff run signoff/long/crossed.toml` (`make crossed`) on the same
-circuit as run 9. It found:
+(slow_hot_high). Run 17 is `signoff run signoff/long/crossed.toml` (`make crossed`) on the circuit
+of this commit. It found:
 
 | bench | worst figure | where |
 |---|---|---|
-| trim range, code 1111 | +19.98 %, missed (at least +20 %) | fast_hot_low |
-| trim range, code 0000, and largest step | -20.39 %, 2.927 % | fast_hot_low, fast_wcs |
+| trim range, code 1111 | +19.97 %, missed (at least +20 %) | fast_hot_low |
+| trim range, code 0000, and largest step | -20.38 %, 2.930 % | fast_hot_low, fast_wcs |
 | bias start-up | 0.13 us | slow_bcs |
 | headroom at the swing peaks | -126.0 mV and -78.7 mV, missed (PMOS cascodes at code 1111) | slow_bcs, fast_hot_low |
 
 The ac and cmloop benches of the whole filter were not run at these corners.
+
+### Layout
+
+![The drawn gyrator: 21 units in two rows facing the port channel, and the seven cmfb slices at the right](doc/gyrator_layout.png)
+
+The gyrator is 740.1 um by 405.7 um (`make gds`). The picture is drawn from the GDS by
+`layout/picture.py` (`make picture`). Each unit has its input pair as a 2 x 2 common-centroid quad
+with dummies, its trim legs stacked at the end away from the channel, and its gate resistors next to
+the channel.
 
 Rows that are missed, and every part of the specification that is not built yet, are listed with
 their reason in `signoff/pending`, which `make check` prints.
@@ -127,9 +133,10 @@ the two configurations side by side. Other targets:
 | target | what it does |
 |---|---|
 | `make gds` | draws the gyrator into `build/gds/gyrator.gds` |
+| `make picture` | draws `doc/gyrator_layout.png` from that GDS |
 | `make logic` | the trim latch's self-checking testbench and reset test in Icarus |
 | `make flow` | trim_latch through the stock OpenROAD flow in `build/flow`, with slack at slow and fast |
-| `make powerup` | the power-up rows at every corner (30 to 40 minutes a corner) |
+| `make powerup` | the power-up rows at every corner (15 to 30 minutes a corner) |
 | `make crossed` | the trim, start-up and headroom benches at the crossed corners (`signoff/long/crossed.toml`) |
 | `make curves` | the datasheet's response and peak-against-code records at every corner, from transistors |
 | `make yield` | the model's 10,000 mismatch draws at slow_cold, holding the slow code |
@@ -174,8 +181,10 @@ These points differ from the plan and are kept in the cells and benches:
 - Every unit is folded. The NMOS pair drives PMOS cascodes whose sources sit about 0.25 V under
   vdd, and each output has an NMOS sink cascoded from vcm. A plain degenerated pair cannot pass the
   intrinsic gain of its own device (about 24 for sg13_lv nmos at L = 1 um), and the fold gives gm/go
-  of 153 to 322 on the trim bench over the four corners (run 9). The input lag
-  network of the first circuit is gone.
+  of 153 to 322 on the trim bench over the four corners (run 15). The input lag
+  network of the first circuit is gone; a single 10 kohm rppd into each gate now lags every unit
+  about 0.5 deg, which cancels the lead that the drawn trim legs' wiring adds to the gyrator's
+  units.
 - The folding sources are split into a fixed part on vbp (about three quarters) and a
   common-mode part on the node's cmc. All three cmfbs sit in the gyrator and leave it on their own
   ports (`cm1_fb`, `cm2_fb`, `cml_fb`), which the filter joins to the load-gate nets. Nodes 1, L and
@@ -183,7 +192,10 @@ These points differ from the plan and are kept in the cells and benches:
 - The attenuator's shunt is one resistor across x, so vcm carries no current and is not buffered.
   vcm and the cascode bias vbpc come from the bias cell.
 - The ladder capacitors are set with the extracted gyrator in the filter, and the typical mid code
-  peaks near 4.13 MHz, so that the trim's end codes sit on either side of the corner spread.
+  peaks near 4.16 MHz, so that the trim's end codes sit on either side of the corner spread. The
+  fast corner holds code 0000, whose peak at 27 C lies 1.62 % under the search target (run 15). At
+  more than about 1.8 % the search would take code 0001 there, and the +3 % drift at -40 C would
+  carry the held peak past 4.24 MHz (Design failures, Split trim legs on the drawn unit).
 - The trim search keeps the code whose peak at 27 C and 1.2 V is nearest 4.06 MHz. It runs the
   end codes first, then reads the next code off the two codes around the target and runs it with
   its neighbours, until the target lies between adjacent codes. With
@@ -197,4 +209,7 @@ These points differ from the plan and are kept in the cells and benches:
   Those decks and the square carrier's transient use KLU, which is kept out of any deck that runs
   `.noise`.
 - The two low trim bits are series segments at the centre of the degeneration and share a small
-  resistor, so their steps stay equal; bits 2 and 3 are parallel legs.
+  resistor, so their steps stay equal; bits 2 and 3 are parallel legs, each split 1/6, 2/3, 1/6
+  with its two switches between the pieces, so that an open leg leaves a sixth hanging on each
+  source whose capacitance matches the lead of a closed leg, and every code has about the same
+  phase.
