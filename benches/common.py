@@ -17,6 +17,9 @@ SEARCH_VDD = 1.2
 # KLU solves the extracted gyrator in about two thirds of the time. It breaks .noise, so it stays
 # out of the shared circuit and goes only into decks that run op, ac and tran.
 KLU = ".option klu\n"
+# 10 GOhm shunts on every node hold the open middle pieces of the trim legs and let the operating point
+# converge at every corner with mismatch; benches/trim.sp, a plain deck, writes the same line
+RSHUNT = ".option rshunt=1e10\n"
 # a missing vector is only a warning in ngspice, and the run goes on with nothing in its place
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"unable to open|undefined parameter|could not find|too (few|many) parameters|"
@@ -104,10 +107,7 @@ def ac_circuit(header, netlist, vdda, vddd):
 .include "{netlist}"
 .include "{ROOT}/cells/filter.spice"
 .param vdda_volts={vdda} vddd_volts={vddd} code=8 source_ohms=150
-* 10 GOhm shunts on every node hold the open middle pieces of the trim legs and let the operating point
-* converge at every corner with mismatch
-.option rshunt=1e10
-.param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
+{RSHUNT}.param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
 
 * SUPPLIES

@@ -143,8 +143,7 @@ def deck(corner, unit_ports, unit_devices, cmfb_ports, cmfb_devices, bias_ports,
     return f"""* almpi unit headroom at the swing peaks
 .include "{corner.header}"
 .include "{corner.netlist}"
-.option rshunt=1e10
-
+{common.RSHUNT}
 * SUPPLY AND TRIM
 VA vdda 0 {{vdd}}
 VT0 t0 0 0

@@ -75,8 +75,7 @@ def transient(corner, filter_path, reference):
 .include "{corner.netlist}"
 .include "{common.ROOT}/cells/filter.spice"
 .include "{common.ROOT}/cells/almpi.spice"
-.option rshunt=1e10
-{common.KLU}
+{common.RSHUNT}{common.KLU}
 * SUPPLIES
 VA vdda 0 pwl(0 0 {RAMP:.6g} {{vdd}})
 VD vddd 0 pwl(0 0 {RAMP:.6g} {{vddd}})

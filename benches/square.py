@@ -18,8 +18,7 @@ def transient(corner, code):
 .include "{corner.netlist}"
 .include "{common.ROOT}/cells/filter.spice"
 .include "{common.ROOT}/cells/almpi.spice"
-.option rshunt=1e10
-{common.KLU}
+{common.RSHUNT}{common.KLU}
 * SUPPLIES
 VA vdda 0 {{vdd}}
 VD vddd 0 {{vddd}}

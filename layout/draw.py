@@ -26,7 +26,6 @@ ITEM_GAP = 1.0       # between items in a band
 TRACK_CLEAR = 0.5    # from an item's outline to its first track
 BAND_GAP = 0.6       # from the last track of a band to the next band's first track
 EDGE = 0.6           # from the cell outline to the ends of tracks
-M2_MIN_AREA = 0.16   # M2.d is 0.144 um2, with room for the grid
 
 
 def snap(value):
@@ -376,11 +375,9 @@ class Block:
                 label(cell, "m3", net, x, 0.3, 0.3)
 
         # TRACKS
-        # a strap right above a lone riser would leave a pad under Metal2's minimum area
         for track in tracks:
             xs = track.xs + ([straps[track.net]] if track.net in straps else [])
-            short = math.ceil(max(0.0, M2_MIN_AREA / WIRE - (max(xs) - min(xs) + WIRE)) / 2 / GRID) * GRID
-            box(cell, "m2", min(xs) - WIRE / 2 - short, track.y - WIRE / 2, max(xs) + WIRE / 2 + short, track.y + WIRE / 2)
+            box(cell, "m2", min(xs) - WIRE / 2, track.y - WIRE / 2, max(xs) + WIRE / 2, track.y + WIRE / 2)
         self.width = width
         self.height = y
         self.straps = straps

@@ -45,7 +45,7 @@ def _head(corner, title, klu):
     # KLU is left out of every deck that runs .noise, because ngspice's noise analysis breaks with it
     if klu:
         lines.append(common.KLU.strip())
-    lines += [".option rshunt=1e10", "", "* SUPPLY AND TRIM", "VA vdda 0 {vdd}"]
+    lines += [common.RSHUNT.strip(), "", "* SUPPLY AND TRIM", "VA vdda 0 {vdd}"]
     return lines
 
 
