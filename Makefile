@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check signoff square gmid clean gds picture powerup logic flow curves plots yield sweep noise crossed
+.PHONY: all check signoff square gmid clean gds picture powerup logic flow curves plots yield sweep attribution noise crossed
 
 all: build/trim_latch.spice gds
 
@@ -79,6 +79,10 @@ yield: all
 # the model's output and THD against carrier amplitude and duty cycle, every corner
 sweep: all
 	$(PYTHON) -m model.records sweep
+
+# the model's third-harmonic share of each unit group at the cold corners, beside the square bench's rejection
+attribution: all
+	$(PYTHON) -m model.records attribution
 
 # the model's output noise at typ and slow, an estimate from .noise
 noise: all

@@ -8,12 +8,13 @@ from pathlib import Path
 import numpy as np
 
 from benches import common, measure
+from design import pi
 from model import blocks, build
 from model import ladder as ladders
 
 NOISE_BAND = (3.5e6, 4.5e6)
-RECORD = "ALMPI_MODEL_RECORD"  # model.records sets it to yield, sweep or noise
-RECORDS = ("yield", "sweep", "noise")
+RECORD = "ALMPI_MODEL_RECORD"  # model.records sets it to one of RECORDS
+RECORDS = ("yield", "sweep", "noise", "attribution")
 
 
 # BLOCK RUNS
@@ -21,7 +22,8 @@ RECORDS = ("yield", "sweep", "noise")
 def unit_and_front(corner, code, band=blocks.BAND, points=blocks.POINTS_PER_DECADE):
     common.run(blocks.unit_deck(corner, code, band, points), corner.folder, "unit")
     unit, attenuator, transfer = blocks.read_unit(corner.folder)
-    front = build.FrontEnd(attenuator.frequency, attenuator.ratio, attenuator.admittance)
+    load = pi.UNITS["gm_in"] * attenuator.unit_input
+    front = build.FrontEnd(attenuator.frequency, attenuator.ratio, attenuator.admittance, load)
     return unit, front, transfer
 
 
@@ -88,7 +90,7 @@ def main():
     densities = noise(corner, code)
     unit_density = np.interp(np.log10(ladder.frequency), np.log10(densities["frequency"]), densities["unit"])
     x_density = np.interp(np.log10(ladder.frequency), np.log10(densities["frequency"]), densities["atten"])
-    output = ladders.output_noise(ladder, unit_density, x_density * np.abs(front.x_per_drive(ladder) / front.ratio))
+    output = ladders.output_noise(ladder, unit_density, x_density * np.abs(front.share_at_x(ladder.frequency)))
     band_uv = 1e6 * ladders.integrated(ladder.frequency, output, *NOISE_BAND)
     at_4 = int(np.argmin(np.abs(ladder.frequency - 4e6)))
     quiet_share = 100 * (1 - (densities["quiet"] / densities["unit"]) ** 2)

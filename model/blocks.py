@@ -8,6 +8,8 @@ from benches import common, measure
 
 BAND = (1e6, 20e6)
 POINTS_PER_DECADE = 100
+# from 10 kHz, where x is at its DC ratio, to 1 GHz, past the 100th carrier harmonic
+FRONT_BAND = (1e4, 1e9)
 SWING_VOLTS = 0.3  # differential input span of the large-signal sweep, each way
 MISMATCH_UNITS = 40
 LADDER_NETS = {"v1p": ("1", +1), "v1n": ("1", -1), "lp": ("L", +1), "ln": ("L", -1),
@@ -36,6 +38,7 @@ class Attenuator:
     frequency: np.ndarray
     ratio: np.ndarray       # x over the drive, x open
     admittance: np.ndarray  # seen into x with the drive at rest
+    unit_input: np.ndarray  # one unit's y11 on the same grid, for gm_in's load on x
 
 
 # DECK PIECES
@@ -88,7 +91,7 @@ def _out(name):
 
 # UNIT, ATTENUATOR AND SWEEP
 
-def unit_deck(corner, code, band=BAND, points_per_decade=POINTS_PER_DECADE):
+def unit_deck(corner, code, band=BAND, points_per_decade=POINTS_PER_DECADE, front_band=FRONT_BAND):
     source_ohms = 150
     lines = _head(corner, "almpi unit two-port, attenuator and large-signal transfer", klu=True)
     lines += ["VD vddd 0 {vddd}", *_trim(code), *_bias(), ""]
@@ -111,12 +114,15 @@ def unit_deck(corner, code, band=BAND, points_per_decade=POINTS_PER_DECADE):
               "EBX bmid 0 bdp 0 1",
               *_pair("BX", "bxp", "bxn", "bmid", ac=1), ""]
 
+    # the front end has a sweep of its own, so that the ladder's grid stays as it is
     lines += [".control", "set num_threads=1",
               f"ac {_sweep(band, points_per_decade)}",
               f"let y11={_into('fi')}", f"let y21={_into('fo')}",
               f"let y12={_into('ri')}", f"let y22={_into('ro')}",
-              "let ratio=v(axp)-v(axn)", f"let yx={_into('bx')}",
-              "wrdata unit_ac.txt y11 y12 y21 y22 ratio yx",
+              "wrdata unit_ac.txt y11 y12 y21 y22",
+              f"ac {_sweep(front_band, points_per_decade)}",
+              f"let y11={_into('fi')}", "let ratio=v(axp)-v(axn)", f"let yx={_into('bx')}",
+              "wrdata front_ac.txt ratio yx y11",
               f"dc vsw {-SWING_VOLTS:g} {SWING_VOLTS:g} {SWING_VOLTS / 60:g}",
               f"let idiff={_out('so')}",
               "wrdata unit_dc.txt idiff", ".endc", ".end", ""]
@@ -124,9 +130,11 @@ def unit_deck(corner, code, band=BAND, points_per_decade=POINTS_PER_DECADE):
 
 
 def read_unit(folder):
-    frequency, y11, y12, y21, y22, ratio, yx = measure.read_table(Path(folder) / "unit_ac.txt", 6, complex_values=True)
+    frequency, y11, y12, y21, y22 = measure.read_table(Path(folder) / "unit_ac.txt", 4, complex_values=True)
+    front_frequency, ratio, yx, unit_input = measure.read_table(Path(folder) / "front_ac.txt", 3, complex_values=True)
     volts, amps = measure.read_table(Path(folder) / "unit_dc.txt", 1)
-    return (Unit(frequency, y11, y12, y21, y22), Attenuator(frequency, ratio, yx), Transfer(volts, amps))
+    return (Unit(frequency, y11, y12, y21, y22), Attenuator(front_frequency, ratio, yx, unit_input),
+            Transfer(volts, amps))
 
 
 # GYRATOR THREE-PORT

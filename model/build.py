@@ -11,16 +11,47 @@ GYRATOR_GROUPS = ("A1", "A2", "B1", "B2")
 
 @dataclass(frozen=True)
 class FrontEnd:
-    """The attenuator seen from x: open-circuit ratio to the drive and the admittance into x."""
+    """The attenuator seen from x (open-circuit ratio to the drive, admittance into x) and gm_in's
+    input admittance on x, every unit of the group, on the front end's own grid."""
     frequency: np.ndarray
     ratio: np.ndarray
     admittance: np.ndarray
+    load: np.ndarray
 
-    def x_per_drive(self, ladder):
+    def x_per_drive(self, frequency):
         """x per volt of drive with gm_in's inputs on x."""
-        group = ladder.group("gm_in")
-        load = group.units * np.asarray(group.y11)
-        return self.ratio * self.admittance / (self.admittance + load)
+        return interpolated(self.frequency, self.ratio * self.admittance / (self.admittance + self.load), frequency)
+
+    def share_at_x(self, frequency):
+        """The part of a voltage in series with the attenuator's output that reaches x under gm_in's load."""
+        return interpolated(self.frequency, self.admittance / (self.admittance + self.load), frequency)
+
+
+def interpolated(frequency, values, at):
+    """Complex values at other frequencies, log magnitude and unwrapped phase taken linearly in log f.
+
+    Below the grid the lowest point holds. Above it the magnitude keeps its slope over the top tenth of a
+    decade and the phase its top value, as an RC front end's does far above its poles. Only the drive's
+    edges reach there.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 2 or values.shape != frequency.shape:
+        raise ValueError("need one value for each of at least two frequencies")
+    if not (np.all(np.diff(frequency) > 0) and frequency[0] > 0):
+        raise ValueError("the frequencies must be positive and rising")
+    if not (np.all(np.isfinite(values)) and np.all(values != 0)):
+        raise ValueError("every value must be finite and non-zero")
+    at = np.asarray(at, dtype=float)
+    if np.any(~np.isfinite(at)) or np.any(at <= 0):
+        raise ValueError("frequencies to interpolate at must be positive")
+
+    grid, where = np.log10(frequency), np.log10(at)
+    level, phase = np.log(np.abs(values)), np.unwrap(np.angle(values))
+    below = int(np.argmin(np.abs(grid - (grid[-1] - 0.1))))
+    slope = (level[-1] - level[below]) / (grid[-1] - grid[below])
+    magnitude = np.interp(where, grid, level) + slope * np.clip(where - grid[-1], 0.0, None)
+    return np.exp(magnitude + 1j * np.interp(where, grid, phase))
 
 
 def from_blocks(unit, gyrator, capacitors):

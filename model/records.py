@@ -1,6 +1,8 @@
 import argparse
+import math
 import os
 import pickle
+import re
 import subprocess
 import sys
 import time
@@ -16,8 +18,10 @@ from model import transient
 
 ROOT = common.ROOT
 RECORDS = ROOT / "doc" / "records"
-CORNERS = {"yield": ["slow_cold"], "sweep": ["typ", "slow", "fast", "slow_cold"], "noise": ["typ", "slow"]}
-PARALLEL = 3
+CORNERS = {"yield": ["slow_cold"], "sweep": ["typ", "slow", "fast", "slow_cold"], "noise": ["typ", "slow"],
+           "attribution": ["fast", "slow_cold", "slow_cold_1v32"]}
+CROSSINGS = {"slow_cold_1v32": ("slow_cold", ("vdd=1.32", "vddd=1.32"), "ss, -40 C, 1.32 V, wcs")}
+PARALLEL = 2
 DRAWS = 10_000
 SEED = 20
 PEAK_TOLERANCE = 0.06
@@ -29,18 +33,70 @@ NOISE_BAND = (3.5e6, 4.5e6)
 
 # BENCH RUNS
 
+def corner_arguments(corner):
+    """signoff sim's arguments for a corner or a named crossing."""
+    if corner in CROSSINGS:
+        base, settings, _ = CROSSINGS[corner]
+        return ["--corner", base, *(argument for setting in settings for argument in ("--at", setting))]
+    return ["--corner", corner]
+
+
+def signoff_sim(config, bench, corner, out, environment=None):
+    """One signoff sim of a bench at a corner, and the folder of its single run."""
+    command = ["signoff", "sim", config, bench, *corner_arguments(corner), "--samples", "0", "--out", str(out.relative_to(ROOT))]
+    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    log = (done.stdout + done.stderr).strip()
+    folders = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir())
+    if done.returncode != 0 or len(folders) != 1:
+        last = log.splitlines()[-1] if log else "no output"
+        raise RuntimeError(f"signoff sim {bench} failed at {corner} (exit {done.returncode}, {len(folders)} run folders): {last}")
+    return folders[0]
+
+
 def simulate(config, kind, corner):
     """One signoff sim of the model bench, asked to leave its blocks for this record."""
     out = ROOT / "build" / "signoff" / f"model_record_{kind}_{corner}"
-    command = ["signoff", "sim", config, "model", "--corner", corner, "--samples", "0", "--out", str(out.relative_to(ROOT))]
-    environment = dict(os.environ, ALMPI_MODEL_RECORD=kind)
-    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    kept = out / "spec" / "model" / corner / "record.pkl"
-    if done.returncode != 0 or not kept.exists():
-        return corner, None, f"signoff sim failed at {corner} (exit {done.returncode}): {log.strip().splitlines()[-1] if log.strip() else 'no output'}"
+    try:
+        folder = signoff_sim(config, "model", corner, out, dict(os.environ, ALMPI_MODEL_RECORD=kind))
+    except RuntimeError as error:
+        return corner, None, str(error)
+    kept = folder / "record.pkl"
+    if not kept.exists():
+        return corner, None, f"the model bench left no record at {corner}"
     with open(kept, "rb") as stream:
-        return corner, pickle.load(stream), log
+        return corner, pickle.load(stream), ""
+
+
+def bench_figures(text, names):
+    """The named figures from a bench's printed 'name = number' lines; each must be there exactly once."""
+    found = {}
+    for line in text.splitlines():
+        parts = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not parts or parts.group(1) not in names:
+            continue
+        name, value = parts.groups()
+        if name in found:
+            raise ValueError(f"{name} is printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ValueError(f"{name} = {value} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise ValueError(f"{name} = {value} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{missing[0]} is not printed")
+    return found
+
+
+def transistors(config, corner):
+    """The square bench at a corner: its code, output fundamental and third-harmonic rejection."""
+    out = ROOT / "build" / "signoff" / f"attribution_square_{corner}"
+    try:
+        folder = signoff_sim(config, "square", corner, out)
+        return corner, bench_figures((folder / "command.log").read_text(), ("code", "vout_mv", "h3_rej_db")), ""
+    except (RuntimeError, OSError, ValueError) as error:
+        return corner, None, str(error)
 
 
 # YIELD
@@ -138,13 +194,8 @@ def noise_record(kept):
     frequency = ladder.frequency
     unit = np.interp(np.log10(frequency), np.log10(densities["frequency"]), densities["unit"])
     atten = np.interp(np.log10(frequency), np.log10(densities["frequency"]), densities["atten"])
-    group = ladder.group("gm_in")
-    load = group.units * np.asarray(group.y11)
     front = kept["front"]
-    # the attenuator's admittance is measured from 1 MHz up; below it the rppd arms are resistive
-    admittance = np.interp(np.log10(frequency), np.log10(front.frequency), front.admittance.real)
-    admittance = admittance + 1j * np.interp(np.log10(frequency), np.log10(front.frequency), front.admittance.imag)
-    output = ladders.output_noise(ladder, unit, atten * np.abs(admittance / (admittance + load)))
+    output = ladders.output_noise(ladder, unit, atten * np.abs(front.share_at_x(frequency)))
     units_only = ladders.output_noise(ladder, unit)
     band = ladders.integrated(frequency, output, *NOISE_BAND)
     return {"frequency": frequency, "output": output, "units": units_only, "band": band,
@@ -179,6 +230,75 @@ def write_noise(results, command, seconds, failures):
     figure.savefig(RECORDS / "noise.png", dpi=120)
 
 
+# ATTRIBUTION
+
+def attribution_record(kept):
+    """Third-harmonic shares at the nominal carrier (+/-vddd), and the linear part from the frequency model."""
+    ladder, front = kept["ladder"], kept["front"]
+    found = transient.attribute(ladder, kept["transfer"], kept["vddd"], front=front)
+    carrier = np.array([transient.CARRIER_HZ, 3 * transient.CARRIER_HZ])
+    response = np.abs(ladders.gain(ladders.resampled(ladder, carrier)) * front.x_per_drive(carrier))
+    return {"shares": found, "frequency_linear_db": found.rejection_db(found.drive) + float(20 * np.log10(response[0] / response[1]))}
+
+
+def largest_share(shares):
+    """The group whose third-harmonic share is the largest."""
+    if not shares:
+        raise ValueError("no group shares")
+    return max(shares, key=lambda name: abs(shares[name]))
+
+
+def _share_cell(found, share):
+    return f"{found.rejection_db(share):.2f} dB at {found.phase_deg(share):+.0f} deg"
+
+
+def write_attribution(results, measured, command, seconds, failures):
+    corners = CORNERS["attribution"]
+    lines = [f"# Third-harmonic attribution of the model, made by `{command}` in {seconds:.0f} s", "",
+             "The model's ladder in time with the nominal carrier (+/-vddd at the buffers) through the measured",
+             "front end, solved with every unit group nonlinear, with every group linear, and with each group alone",
+             "made linear. A share is the output's third harmonic over its fundamental, turned to the fundamental's",
+             "phase. The units' part is the full share less the linear one, and a group's share is the full share",
+             "less the share with that group linear. Each is given as the rejection it would give alone, and its",
+             "phase against the linear part (0 deg adds in phase). The transistors' figures are the square bench's",
+             "at the same corner.", ""]
+    for corner in corners:
+        if corner in CROSSINGS:
+            base, settings, meaning = CROSSINGS[corner]
+            lines.append(f"{corner} is {meaning}: `signoff sim` at {base} with {' and '.join(f'--at {setting}' for setting in settings)}.")
+    lines += ["", "| corner | code | carrier (V) | output, transistors (mV) | output, model (mV) | rejection, transistors (dB) "
+              "| rejection, model (dB) | linear part (dB) | linear part, frequency model (dB) | units' part |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        square = measured.get(corner)
+        code = f"{square['code']:.0f}" if square else "failed"
+        vout = f"{square['vout_mv']:.2f}" if square else "failed"
+        rejection = f"{square['h3_rej_db']:.2f}" if square else "failed"
+        if corner not in results:
+            lines.append(f"| {corner} | {code} | | {vout} | failed | {rejection} | failed | | | |")
+            continue
+        kept, result = results[corner]
+        found = result["shares"]
+        if not square or int(square["code"]) != kept["code"]:
+            code = f"{kept['code']} (transistors {code})"
+        lines.append(f"| {corner} | {code} | {kept['vddd']:.2f} | {vout} | {1000 * found.fundamental:.2f} | {rejection} | "
+                     f"{found.rejection_db(found.full):.2f} | {found.rejection_db(found.linear):.2f} | "
+                     f"{result['frequency_linear_db']:.2f} | {_share_cell(found, found.units)} |")
+
+    shown = [corner for corner in corners if corner in results]
+    lines += ["", "Each group's share:", "", "| group | units | " + " | ".join(shown) + " |", "|---|---|" + "---|" * len(shown)]
+    for group in pi.LADDER.groups:
+        cells = [_share_cell(results[corner][1]["shares"], results[corner][1]["shares"].groups[group.name]) for corner in shown]
+        lines.append(f"| {group.name} | {group.units} | " + " | ".join(cells) + " |")
+    totals = [_share_cell(results[corner][1]["shares"], sum(results[corner][1]["shares"].groups.values())) for corner in shown]
+    lines.append("| sum of the groups | | " + " | ".join(totals) + " |")
+    lines.append("| largest | | " + " | ".join(largest_share(results[corner][1]["shares"].groups) for corner in shown) + " |")
+    lines += ["", "The sum of the groups differs from the units' part by what the groups' distortion does to each other."]
+    if failures:
+        lines += ["", "Failed runs:", ""] + [f"- {name}: {reason}" for name, reason in failures.items()]
+    (RECORDS / "attribution.md").write_text("\n".join(lines) + "\n")
+
+
 # MAIN
 
 def main(argv=None):
@@ -190,17 +310,31 @@ def main(argv=None):
     RECORDS.mkdir(parents=True, exist_ok=True)
 
     started = time.monotonic()
+    jobs = [("model", corner) for corner in CORNERS[arguments.kind]]
+    if arguments.kind == "attribution":
+        # the square runs take several times as long as the model's, so they go first
+        jobs = [("square", corner) for corner in CORNERS[arguments.kind]] + jobs
+
+    def run(job):
+        bench, corner = job
+        if bench == "model":
+            return bench, *simulate(arguments.config, arguments.kind, corner)
+        return bench, *transistors(arguments.config, corner)
+
     with ThreadPoolExecutor(PARALLEL) as pool:
-        runs = list(pool.map(lambda corner: simulate(arguments.config, arguments.kind, corner), CORNERS[arguments.kind]))
-    failures = {corner: log for corner, kept, log in runs if kept is None}
+        runs = list(pool.map(run, jobs))
+    failures = {f"{bench} at {corner}" if arguments.kind == "attribution" else corner: log
+                for bench, corner, kept, log in runs if kept is None}
+    measured = {corner: figures for bench, corner, figures, _ in runs if bench == "square" and figures is not None}
+    analyses = {"yield": yield_record, "sweep": sweep_record, "noise": noise_record, "attribution": attribution_record}
     analysed = {}
-    for corner, kept, log in runs:
-        if kept is None:
+    for bench, corner, kept, log in runs:
+        if bench != "model" or kept is None:
             continue
         try:
-            analysed[corner] = (kept, {"yield": yield_record, "sweep": sweep_record, "noise": noise_record}[arguments.kind](kept))
+            analysed[corner] = (kept, analyses[arguments.kind](kept))
         except Exception as error:  # noqa: BLE001, every failure goes into the record
-            failures[corner] = f"model failed: {type(error).__name__}: {error}"
+            failures[f"model at {corner}" if arguments.kind == "attribution" else corner] = f"model failed: {type(error).__name__}: {error}"
     seconds = time.monotonic() - started
 
     if arguments.kind == "yield":
@@ -211,8 +345,10 @@ def main(argv=None):
             (RECORDS / "yield.md").write_text(f"# Mismatch yield of the model, made by `{command}`\n\nfailed: {failures['slow_cold']}\n")
     elif arguments.kind == "sweep":
         write_sweep(analysed, command, seconds, failures)
-    else:
+    elif arguments.kind == "noise":
         write_noise(analysed, command, seconds, failures)
+    else:
+        write_attribution(analysed, measured, command, seconds, failures)
 
     for corner, reason in failures.items():
         print(f"{corner}: {reason}", file=sys.stderr)
