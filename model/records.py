@@ -22,6 +22,7 @@ CORNERS = {"yield": ["slow_cold"], "sweep": ["typ", "slow", "fast", "slow_cold"]
            "attribution": ["fast", "slow_cold", "slow_cold_1v32"]}
 CROSSINGS = {"slow_cold_1v32": ("slow_cold", ("vdd=1.32", "vddd=1.32"), "ss, -40 C, 1.32 V, wcs")}
 PARALLEL = 2
+SQUARE_FIGURES = ("code", "vout_mv", "thd_dbc", "h3_rej_db", "h3_rej_x_db", "power_mw", "vcm_shift_mv")
 DRAWS = 10_000
 SEED = 20
 PEAK_TOLERANCE = 0.06
@@ -47,7 +48,9 @@ def signoff_sim(config, bench, corner, out, environment=None):
     done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     log = (done.stdout + done.stderr).strip()
     folders = sorted(path for path in (out / "spec" / bench).glob("*") if path.is_dir())
-    if done.returncode != 0 or len(folders) != 1:
+    # signoff sim also exits 1 when a row is missed, as the square's h3 rejection is at these corners, so
+    # the caller judges the run by what the bench left in its folder
+    if done.returncode not in (0, 1) or len(folders) != 1:
         last = log.splitlines()[-1] if log else "no output"
         raise RuntimeError(f"signoff sim {bench} failed at {corner} (exit {done.returncode}, {len(folders)} run folders): {last}")
     return folders[0]
@@ -90,11 +93,11 @@ def bench_figures(text, names):
 
 
 def transistors(config, corner):
-    """The square bench at a corner: its code, output fundamental and third-harmonic rejection."""
+    """The square bench at a corner. It prints vcm_shift_mv last, so every figure must be there."""
     out = ROOT / "build" / "signoff" / f"attribution_square_{corner}"
     try:
         folder = signoff_sim(config, "square", corner, out)
-        return corner, bench_figures((folder / "command.log").read_text(), ("code", "vout_mv", "h3_rej_db")), ""
+        return corner, bench_figures((folder / "command.log").read_text(), SQUARE_FIGURES), ""
     except (RuntimeError, OSError, ValueError) as error:
         return corner, None, str(error)
 

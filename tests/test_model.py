@@ -466,15 +466,15 @@ def test_group_shares_match_first_order():
 # RECORD INPUTS
 
 def test_square_figures_are_read():
-    found = records.bench_figures((CASES / "square_figures.log").read_text(), ("code", "vout_mv", "h3_rej_db"))
-    assert found == {"code": 0.0, "vout_mv": 156.9182, "h3_rej_db": 32.641}
+    found = records.bench_figures((CASES / "square_figures.log").read_text(), records.SQUARE_FIGURES)
+    assert (found["code"], found["vout_mv"], found["h3_rej_db"]) == (0.0, 156.9182, 32.641)
 
 
-@pytest.mark.parametrize("case", ["square_figures_no_rejection.log", "square_figures_garbled.log",
+@pytest.mark.parametrize("case", ["square_figures_no_rejection.log", "square_figures_garbled.log", "square_figures_cut_short.log",
                                   "square_figures_twice.log", "empty.txt"])
 def test_square_figures_missing_or_garbled_fail(case):
     with pytest.raises(ValueError):
-        records.bench_figures((CASES / case).read_text(), ("code", "vout_mv", "h3_rej_db"))
+        records.bench_figures((CASES / case).read_text(), records.SQUARE_FIGURES)
 
 
 def test_crossing_runs_as_its_corner_at_1v32():
