@@ -1,4 +1,4 @@
-# Third-harmonic attribution of the model, made by `python3 -m model.records attribution` in 1905 s
+# Third-harmonic attribution of the model, made by `python3 -m model.records attribution` in 1914 s
 
 The model's ladder in time with the nominal carrier (+/-vddd at the buffers) through the measured
 front end, solved with every unit group nonlinear, with every group linear, and with each group alone
@@ -12,9 +12,9 @@ slow_cold_1v32 is ss, -40 C, 1.32 V, wcs: `signoff sim` at slow_cold with --at v
 
 | corner | code | carrier (V) | output, transistors (mV) | output, model (mV) | rejection, transistors (dB) | rejection, model (dB) | linear part (dB) | linear part, frequency model (dB) | units' part |
 |---|---|---|---|---|---|---|---|---|---|
-| fast | 0 (transistors failed) | 1.32 | failed | 154.38 | failed | 33.92 | 36.28 | 36.05 | 46.38 dB at -4 deg |
-| slow_cold | 14 (transistors failed) | 1.08 | failed | 139.34 | failed | 35.36 | 37.82 | 37.71 | 47.34 dB at -14 deg |
-| slow_cold_1v32 | 14 (transistors failed) | 1.32 | failed | 167.62 | failed | 32.33 | 36.20 | 36.07 | 39.75 dB at +41 deg |
+| fast | 0 | 1.32 | 156.92 | 154.38 | 32.64 | 33.92 | 36.28 | 36.05 | 46.38 dB at -4 deg |
+| slow_cold | 14 | 1.08 | 145.54 | 139.34 | 32.94 | 35.36 | 37.82 | 37.71 | 47.34 dB at -14 deg |
+| slow_cold_1v32 | 14 | 1.32 | 176.45 | 167.62 | 30.56 | 32.33 | 36.20 | 36.07 | 39.75 dB at +41 deg |
 
 Each group's share:
 
@@ -31,9 +31,3 @@ Each group's share:
 | largest | | B2 | B2 | B2 |
 
 The sum of the groups differs from the units' part by what the groups' distortion does to each other.
-
-Failed runs:
-
-- square at fast: signoff sim square failed at fast (exit 1, 1 run folders): Not a sign-off. Schematic of gm_unit, degeneration, cmfb, bias, atten and 2 more; runs in build/signoff/attribution_square_fast/spec
-- square at slow_cold: signoff sim square failed at slow_cold (exit 1, 1 run folders): Not a sign-off. Schematic of gm_unit, degeneration, cmfb, bias, atten and 2 more; runs in build/signoff/attribution_square_slow_cold/spec
-- square at slow_cold_1v32: signoff sim square failed at slow_cold_1v32 (exit 1, 1 run folders): Not a sign-off. Schematic of gm_unit, degeneration, cmfb, bias, atten and 2 more; runs in build/signoff/attribution_square_slow_cold_1v32/spec
