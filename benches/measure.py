@@ -91,6 +91,61 @@ def harmonics(time, signal, f0, periods, count):
     return 2 * np.abs(spectrum[bins]) / points
 
 
+def period_fundamentals(time, signal, f0, periods, points=256):
+    """Peak amplitude of the fundamental in each of the last `periods` whole periods, oldest first."""
+    time, signal = checked_record(time, signal)
+    if not (math.isfinite(f0) and f0 > 0):
+        raise ValueError("f0 must be positive")
+    if int(periods) != periods or periods < 1:
+        raise ValueError("periods must be a positive whole number")
+    periods = int(periods)
+
+    period = 1 / f0
+    start = time[-1] - periods * period
+    if start < time[0] - 1e-9 * period:
+        raise ValueError(f"record of {time[-1] - time[0]:.4g} s is shorter than {periods} periods")
+
+    first = max(int(np.searchsorted(time, start)) - 3, 0)
+    spline = CubicSpline(time[first:], signal[first:])
+    phase = np.exp(-2j * np.pi * np.arange(points) / points)
+    offsets = period * np.arange(points) / points
+    return np.array([2 * abs(np.sum(spline(start + index * period + offsets) * phase)) / points
+                     for index in range(periods)])
+
+
+def envelope_change_pct(time, signal, f0, periods):
+    """How far the fundamental of the last period lies from that of the first of the last `periods`,
+    in % of the first. The magnitude is returned, so a falling envelope reads as positive too."""
+    if int(periods) != periods or periods < 2:
+        raise ValueError("need at least two periods to compare")
+    amplitudes = period_fundamentals(time, signal, f0, periods)
+    if not amplitudes[0] > 0:
+        raise ValueError("no fundamental in the first period")
+    return float(100 * abs(amplitudes[-1] / amplitudes[0] - 1))
+
+
+def latch_code(levels, supply, margin=0.2):
+    """The code that latch outputs hold over a record, from one array of levels a bit, bit 0 first.
+
+    Every sample of a bit must lie within `margin` of the supply from one rail, and the same rail
+    throughout, or the code was not held.
+    """
+    if not (math.isfinite(supply) and supply > 0) or not 0 < margin < 0.5:
+        raise ValueError("supply must be positive and the margin under half of it")
+    if len(levels) == 0:
+        raise ValueError("no latch output")
+    code = 0
+    for bit, level in enumerate(levels):
+        level = np.asarray(level, dtype=float)
+        if level.ndim != 1 or level.size == 0 or not np.all(np.isfinite(level)):
+            raise ValueError(f"bit {bit}: need a 1-D finite record")
+        if np.all(level >= (1 - margin) * supply):
+            code |= 1 << bit
+        elif not np.all(level <= margin * supply):
+            raise ValueError(f"bit {bit} leaves its rail, between {level.min():.3g} and {level.max():.3g} V")
+    return code
+
+
 def thd_dbc(amplitudes):
     amplitudes = np.abs(np.asarray(amplitudes, dtype=float))
     if amplitudes.ndim != 1 or amplitudes.size < 2:

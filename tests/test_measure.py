@@ -6,11 +6,14 @@ import numpy as np
 import pytest
 
 from benches.measure import (
+    envelope_change_pct,
     gain_at,
     harmonics,
     largest_step,
+    latch_code,
     nearest_code,
     peak,
+    period_fundamentals,
     range_pct,
     read_table,
     thd_dbc,
@@ -179,6 +182,131 @@ def test_thd_known_values():
 def test_thd_bad_input(amplitudes):
     with pytest.raises(ValueError):
         thd_dbc(amplitudes)
+
+
+# ENVELOPE OVER THE WINDOW
+
+PERIOD = 1 / F0
+
+
+def period_mean(envelope_of, start):
+    """Mean of an envelope over one period, by the trapezoid rule on a fine grid."""
+    grid = np.linspace(start, start + PERIOD, 20001)
+    return np.trapezoid(envelope_of(grid), grid) / PERIOD
+
+
+def test_steady_sine_has_no_envelope_change():
+    time = uneven_time(5e-6, 20000, seed=3)
+    phase = 2 * np.pi * F0 * time + 0.9
+    signal = 0.4 + 0.15 * np.sin(phase) + 0.002 * np.sin(3 * phase)
+    amplitudes = period_fundamentals(time, signal, F0, 8)
+    assert amplitudes == pytest.approx(np.full(8, 0.15), rel=1e-5)
+    assert envelope_change_pct(time, signal, F0, 8) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_linear_rise_reads_its_known_change():
+    # 1.5 % over the 7 periods between the first and the last period of the window
+    time = uneven_time(5e-6, 20000, seed=4)
+    slope = 0.015 / (7 * PERIOD)
+    stop = time[-1]
+
+    def envelope_of(at):
+        return 0.15 * (1 + slope * (at - (stop - 8 * PERIOD)))
+
+    signal = envelope_of(time) * np.sin(2 * np.pi * F0 * time + 0.3)
+    expected = 100 * (period_mean(envelope_of, stop - PERIOD) / period_mean(envelope_of, stop - 8 * PERIOD) - 1)
+    assert expected == pytest.approx(1.5 / 1.001071, rel=1e-4)
+    assert envelope_change_pct(time, signal, F0, 8) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_rising_and_falling_envelopes_both_read_positive(sense):
+    # exponential settling with a 1.5 us time constant, rising towards 0.15 or falling towards it
+    time = uneven_time(5e-6, 25000, seed=5)
+    stop = time[-1]
+
+    def envelope_of(at):
+        return 0.15 * (1 - sense * 0.2 * np.exp(-at / 1.5e-6))
+
+    signal = envelope_of(time) * np.sin(2 * np.pi * F0 * time + 1.7) - 0.05
+    first = period_mean(envelope_of, stop - 8 * PERIOD)
+    last = period_mean(envelope_of, stop - PERIOD)
+    expected = 100 * abs(last / first - 1)
+    assert (last > first) == (sense == 1)
+    assert expected > 1.5
+    # the period mean of the envelope leaves out a small term of its slope
+    assert envelope_change_pct(time, signal, F0, 8) == pytest.approx(expected, rel=1e-2)
+
+
+def test_envelope_uses_only_the_last_periods():
+    # a large first microsecond must not reach a window of the last 8 periods
+    time = uneven_time(5e-6, 20000, seed=6)
+    envelope = np.where(time < 1e-6, 3.0, 1.0)
+    signal = envelope * np.sin(2 * np.pi * F0 * time)
+    assert envelope_change_pct(time, signal, F0, 8) == pytest.approx(0.0, abs=1e-3)
+    assert envelope_change_pct(time, signal, F0, 17) > 50
+
+
+def test_envelope_record_too_short():
+    time = np.linspace(0, 7.5 * PERIOD, 3000)
+    signal = np.sin(2 * np.pi * F0 * time)
+    assert envelope_change_pct(time, signal, F0, 7) == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(ValueError):
+        envelope_change_pct(time, signal, F0, 8)
+    with pytest.raises(ValueError):
+        envelope_change_pct(time, signal, F0, 1)
+
+
+def test_envelope_garbled_record():
+    time = np.linspace(0, 10 * PERIOD, 4000)
+    signal = np.sin(2 * np.pi * F0 * time)
+    broken = signal.copy()
+    broken[2000] = np.nan
+    with pytest.raises(ValueError):
+        envelope_change_pct(time, broken, F0, 8)
+    swapped = time.copy()
+    swapped[[1500, 1501]] = swapped[[1501, 1500]]
+    with pytest.raises(ValueError):
+        envelope_change_pct(swapped, signal, F0, 8)
+    with pytest.raises(ValueError):
+        envelope_change_pct(time, signal[:-1], F0, 8)
+    with pytest.raises(ValueError):
+        envelope_change_pct(time, np.zeros_like(time), F0, 8)
+
+
+def test_envelope_of_a_wave_file_with_a_repeated_time():
+    time, out, *_ = read_table(CASES / "wave_repeated_time.txt", 5)
+    with pytest.raises(ValueError):
+        envelope_change_pct(time, out, F0, 2)
+
+
+# CODE HELD BY THE LATCH
+
+def test_latch_code_reads_bit_zero_first():
+    high, low = np.full(50, 1.31), np.full(50, 0.004)
+    assert latch_code([low, high, low, high], 1.32) == 0b1010
+    assert latch_code([high, low, high, low], 1.32) == 0b0101
+    assert latch_code([low, low, low, low], 1.08) == 0
+    assert latch_code([high, high, high, high], 1.32) == 15
+
+
+def test_latch_code_refuses_a_bit_off_its_rail():
+    high, low = np.full(50, 1.2), np.full(50, 0.0)
+    middle = np.full(50, 0.6)
+    toggling = np.concatenate((np.full(25, 0.0), np.full(25, 1.2)))
+    for bad in (middle, toggling):
+        with pytest.raises(ValueError):
+            latch_code([low, bad, high, low], 1.2)
+    with pytest.raises(ValueError):
+        latch_code([low, np.full(50, 0.3), high, low], 1.2)
+    with pytest.raises(ValueError):
+        latch_code([low, np.full(50, 0.9), high, low], 1.2)
+
+
+@pytest.mark.parametrize("levels", [[], [np.array([])], [np.array([0.0, np.nan])]])
+def test_latch_code_refuses_missing_levels(levels):
+    with pytest.raises(ValueError):
+        latch_code(levels, 1.2)
 
 
 # PEAK AND GAIN
