@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +15,7 @@ TARGET_HZ = 4.0e6
 SEARCH_TARGET_HZ = 4.06e6
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
+SOURCE_OHMS = 150  # output resistance of each carrier buffer
 # KLU solves the extracted gyrator in about two thirds of the time. It breaks .noise, so it stays
 # out of the shared circuit and goes only into decks that run op, ac and tran.
 KLU = ".option klu\n"
@@ -72,12 +74,74 @@ def run(deck, folder, name):
     log = Path(folder) / f"{name}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    return checked_log(path, log, done.returncode)
+
+
+def checked_log(path, log, returncode):
     text = log.read_text(errors="replace")
     found = ERRORS.search(text)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+    if returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {returncode}"
         raise SystemExit(f"ngspice failed in {path.name}: {reason}; see {log}")
     return text
+
+
+class Session:
+    """One ngspice run that is given its control lines while it runs, so that a search can choose its
+    next step from what the last one wrote without parsing the circuit again.
+
+    Each step ends by writing a marker file, which is awaited. The log is checked as a batch run's
+    is when the run is closed, so nothing read from a run with an error line leaves the block.
+    """
+
+    POLL_SECONDS = 0.05
+
+    def __init__(self, circuit, folder, name):
+        self.folder = Path(folder)
+        self.path = self.folder / f"{name}.sp"
+        self.log = self.folder / f"{name}.log"
+        self.path.write_text(circuit + ".control\nset num_threads=1\nset noaskquit\nset filetype=ascii\n.endc\n.end\n")
+        self.steps = 0
+        self.stream = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=self.stream, stderr=subprocess.STDOUT, text=True)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self.stream.close()
+        return False
+
+    def step(self, lines):
+        """Send control lines and wait until ngspice has run them."""
+        self.steps += 1
+        marker = self.folder / f"{self.path.stem}.step{self.steps}"
+        marker.unlink(missing_ok=True)
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {self.steps} > {marker.name}", ""]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SystemExit(f"ngspice stopped before step {self.steps} of {self.path.name}; see {self.log}") from None
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise SystemExit(f"ngspice stopped in step {self.steps} of {self.path.name}; see {self.log}")
+            time.sleep(self.POLL_SECONDS)
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        returncode = self.process.wait()
+        self.stream.close()
+        return checked_log(self.path, self.log, returncode)
 
 
 def echoed(log, name):
@@ -106,7 +170,7 @@ def ac_circuit(header, netlist, vdda, vddd):
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/cells/filter.spice"
-.param vdda_volts={vdda} vddd_volts={vddd} code=8 source_ohms=150
+.param vdda_volts={vdda} vddd_volts={vddd} code=8 source_ohms={SOURCE_OHMS}
 {RSHUNT}.param bit0='code-2*floor(code/2)' bit1='floor(code/2)-2*floor(code/4)'
 .param bit2='floor(code/4)-2*floor(code/8)' bit3='floor(code/8)'
 
@@ -149,24 +213,27 @@ XLN outn 0 cap_cmim w=25.8u l=25.8u
 
 
 def select_code(code, vddd):
-    """Control lines that set the trim pins to a code. No reset follows, so each operating point
-    starts from the last one instead of from gmin stepping."""
+    """Control lines that set the trim pins to a code. No reset follows, so the circuit is not parsed
+    again and its .nodeset lines still hold."""
     return [f"alter v{bit} dc={vddd * level:g}" for bit, level in enumerate(code_bits(code))]
 
 
 def operating_point(circuit, folder, code, vddd, name):
     """Run one operating point of a circuit at a code and return a .nodeset file of its node voltages.
 
-    ngspice starts every analysis from a cold operating point, which takes the extracted gyrator
-    about 900 iterations of gmin stepping. From these node voltages it takes a few, and a nodeset
-    is released once the solution converges, so the answer is unchanged.
+    ngspice starts every analysis from a cold operating point, even after one at the same code, which
+    takes the extracted gyrator 600 to 900 iterations of gmin stepping. From these node voltages it takes
+    a few, and a nodeset is released once the solution converges, so the answer is unchanged.
     """
     deck = circuit + KLU
     deck += ".control\nset num_threads=1\n" + "\n".join(select_code(code, vddd))
     deck += f"\nop\nset filetype=ascii\nwrite {name}.raw all\n.endc\n.end\n"
     run(deck, folder, name)
-    path = Path(folder) / f"{name}_nodeset.spice"
-    path.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in node_voltages(Path(folder) / f"{name}.raw")))
+    return write_nodeset(Path(folder) / f"{name}.raw", Path(folder) / f"{name}_nodeset.spice")
+
+
+def write_nodeset(raw, path):
+    path.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in node_voltages(raw)))
     return path
 
 
@@ -194,22 +261,18 @@ def node_voltages(raw):
     return voltages
 
 
-def peak_of_codes(header, netlist, folder, codes, nodeset=None, name="search", start=1.5e6, stop=7e6):
-    """Peak frequency for each code, from one ngspice run at the header's corner."""
-    lines = []
-    for code in codes:
-        lines += [*select_code(code, SEARCH_VDD), f"ac dec 100 {start:g} {stop:g}",
-                  "let gain=db((v(outp)-v(outn))/(v(xp)-v(xn)))", f"wrdata code{code}.txt gain"]
-    deck = ac_circuit(header, netlist, SEARCH_VDD, SEARCH_VDD) + KLU
-    if nodeset:
-        deck += f'.include "{nodeset}"\n'
-    deck += ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
-    run(deck, folder, name)
-    peaks = {}
-    for code in codes:
-        freq, gain = measure.read_table(Path(folder) / f"code{code}.txt", 1)
-        peaks[code] = measure.peak(freq, gain)[0]
-    return peaks
+def code_peak(session, code, start=1.5e6, stop=7e6):
+    """Peak frequency of one code, run in a search session at the header's corner.
+
+    Every plot is dropped first, so an analysis that fails leaves no vectors for wrdata to write.
+    """
+    session.step(["destroy all", *select_code(code, SEARCH_VDD), f"ac dec 100 {start:g} {stop:g}",
+                  "let gain=db((v(outp)-v(outn))/(v(xp)-v(xn)))", f"wrdata code{code}.txt gain"])
+    try:
+        freq, gain = measure.read_table(session.folder / f"code{code}.txt", 1)
+    except OSError:
+        raise SystemExit(f"code {code} wrote no sweep in {session.path.name}; see {session.log}") from None
+    return measure.peak(freq, gain)[0]
 
 
 def bracket(peaks, target):
@@ -222,24 +285,43 @@ def bracket(peaks, target):
     return below[-1], above[0]
 
 
+def next_round(peaks, target):
+    """The next anchor and the codes to run with it, or None once the target lies between two adjacent
+    codes or beyond an end code.
+
+    The anchor is read off the two codes around the target, as the peak goes about as the log of the
+    code's gm.
+    """
+    around = bracket(peaks, target)
+    if around is None or around[1] - around[0] == 1:
+        return None
+    low, high = around
+    share = math.log(target / peaks[low]) / math.log(peaks[high] / peaks[low])
+    anchor = min(max(round(low + share * (high - low)), low + 1), high - 1)
+    return anchor, [code for code in (anchor - 1, anchor, anchor + 1) if low < code < high]
+
+
 def search_code(corner):
     """The code whose peak is nearest the search target at the corner's process, 27 C and 1.2 V.
 
-    The end codes are run first, each from a cold operating point. While the target is not yet
-    between two adjacent codes, the next anchor is read off the two codes around it (the peak goes
-    about as the log of the code's gm), and it and its neighbours are run from its own operating
-    point. The peaks that were run are returned with the code.
+    The end codes are run first, each from a cold operating point. Each later round runs an anchor and
+    its neighbours from the anchor's operating point, which is taken at the end of the round before, in
+    the same ngspice run, to save loading the circuit once more. The peaks that were run are returned
+    with the code.
     """
     header = search_header(corner)
-    circuit = ac_circuit(header, corner.netlist, SEARCH_VDD, SEARCH_VDD)
-    peaks = peak_of_codes(header, corner.netlist, corner.folder, [0, 15], name="search_ends")
+    circuit = ac_circuit(header, corner.netlist, SEARCH_VDD, SEARCH_VDD) + KLU
+    peaks, codes, start, name = {}, [0, 15], None, "search_ends"
     while True:
-        around = bracket(peaks, SEARCH_TARGET_HZ)
-        if around is None or around[1] - around[0] == 1:
+        deck = circuit + (f'.include "{start}"\n' if start else "")
+        with Session(deck, corner.folder, name) as session:
+            for code in codes:
+                peaks[code] = code_peak(session, code)
+            following = next_round(peaks, SEARCH_TARGET_HZ)
+            if following is not None:
+                anchor, codes = following
+                session.step(["destroy all", *select_code(anchor, SEARCH_VDD), "op", f"write search_op{anchor}.raw all"])
+        if following is None:
             return measure.nearest_code(peaks, SEARCH_TARGET_HZ), peaks
-        low, high = around
-        share = math.log(SEARCH_TARGET_HZ / peaks[low]) / math.log(peaks[high] / peaks[low])
-        anchor = min(max(round(low + share * (high - low)), low + 1), high - 1)
-        start = operating_point(circuit, corner.folder, anchor, SEARCH_VDD, f"search_op{anchor}")
-        codes = [code for code in (anchor - 1, anchor, anchor + 1) if low < code < high]
-        peaks.update(peak_of_codes(header, corner.netlist, corner.folder, codes, start, f"search{anchor}"))
+        start = write_nodeset(corner.folder / f"search_op{anchor}.raw", corner.folder / f"search_op{anchor}_nodeset.spice")
+        name = f"search{anchor}"

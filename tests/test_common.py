@@ -93,21 +93,104 @@ def peak_law(code):
     return 3.3e6 * 1.029 ** code
 
 
+class FakeSession:
+    """Stands in for an ngspice run: it records the decks it was given and does nothing else."""
+
+    decks = []
+
+    def __init__(self, circuit, folder, name):
+        self.decks.append((name, circuit))
+        self.folder = Path(folder)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *raised):
+        return False
+
+    def step(self, lines):
+        pass
+
+
 @pytest.mark.parametrize("scale", [0.8, 0.95, 1.0, 1.07, 1.2, 1.3])
 def test_search_finds_the_nearest_code_from_few_runs(tmp_path, monkeypatch, scale):
     ran = []
-    monkeypatch.setattr(common, "operating_point", lambda circuit, folder, code, vddd, name: f"{name}.spice")
+    FakeSession.decks = []
+    monkeypatch.setattr(common, "Session", FakeSession)
     monkeypatch.setattr(common, "ac_circuit", lambda *args: "")
+    monkeypatch.setattr(common, "write_nodeset", lambda raw, path: path)
 
-    def peaks_of(header, netlist, folder, codes, nodeset=None, name="search"):
-        ran.extend(codes)
-        return {code: scale * peak_law(code) for code in codes}
+    def peak_of(session, code):
+        ran.append(code)
+        return scale * peak_law(code)
 
-    monkeypatch.setattr(common, "peak_of_codes", peaks_of)
+    monkeypatch.setattr(common, "code_peak", peak_of)
     code, peaks = common.search_code(corner_in(tmp_path))
     every = {value: scale * peak_law(value) for value in range(16)}
     assert code == min(every, key=lambda value: abs(every[value] - common.SEARCH_TARGET_HZ))
     assert {0, 15} <= set(peaks) and len(ran) == len(set(ran)) and len(ran) <= 8
+    assert ran[:2] == [0, 15]
+
+    # the end codes start cold, and every later round from the operating point of its anchor
+    names = [name for name, _ in FakeSession.decks]
+    assert names[0] == "search_ends" and ".nodeset" not in FakeSession.decks[0][1]
+    for name, deck in FakeSession.decks[1:]:
+        assert f'search_op{name.removeprefix("search")}_nodeset.spice"' in deck
+
+
+def test_next_round_reads_the_anchor_off_the_log_law():
+    peaks = {code: peak_law(code) for code in (0, 15)}
+    target = peak_law(9.2)
+    anchor, codes = common.next_round(peaks, target)
+    assert anchor == 9 and codes == [8, 9, 10]
+    peaks.update({code: peak_law(code) for code in codes})
+    assert common.next_round(peaks, target) is None
+
+
+def test_next_round_keeps_inside_the_bracket():
+    peaks = {0: peak_law(0), 1: peak_law(1), 15: peak_law(15)}
+    anchor, codes = common.next_round(peaks, peak_law(1.1))
+    assert anchor == 2 and codes == [2, 3]
+    assert common.next_round({0: 4.2e6, 15: 5.0e6}, 4.06e6) is None
+    assert common.next_round({0: 3.0e6, 15: 3.9e6}, 4.06e6) is None
+
+
+# SESSION
+
+RC = """* rc for a session
+v1 a 0 dc 1 ac 1
+r1 a b 1k
+c1 b 0 1n
+"""
+
+
+def test_session_runs_steps_in_turn(tmp_path):
+    with common.Session(RC, tmp_path, "rc") as session:
+        session.step(["ac dec 10 1k 1meg", "let gain=db(v(b))", "wrdata first.txt gain"])
+        assert (tmp_path / "first.txt").exists()
+        session.step(["alter r1 2k", "destroy all", "op", "write op.raw all"])
+        assert (tmp_path / "op.raw").exists()
+    voltages = dict(common.node_voltages(tmp_path / "op.raw"))
+    assert voltages["b"] == pytest.approx(1.0)
+
+
+def test_session_with_an_error_line_fails_on_close(tmp_path):
+    with pytest.raises(SystemExit):
+        with common.Session(RC, tmp_path, "rc") as session:
+            session.step(["destroy all", "let gain=db(v(nonexistent))", "wrdata gain.txt gain"])
+    assert not (tmp_path / "gain.txt").exists()
+
+
+def test_session_that_stops_fails_the_step(tmp_path):
+    with pytest.raises(SystemExit):
+        with common.Session(RC, tmp_path, "rc") as session:
+            session.step(["quit"])
+
+
+def test_code_peak_without_a_sweep_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        with common.Session(RC, tmp_path, "rc") as session:
+            common.code_peak(session, 3)
 
 
 def test_bracket_is_none_beyond_an_end_code():
