@@ -12,8 +12,9 @@ def main():
         print(f"search code {searched:2d}: peak {frequency / 1e6:.4f} MHz")
 
     # CORNER RUNS
-    # vcm with the attenuator unloaded, then loaded as in service; alter leaves the circuit loaded,
-    # where alterparam would need a reset, which parses the whole circuit again
+    # vcm with the attenuator unloaded, then loaded as in service
+    # The source resistors are altered in place, because alterparam needs a reset, which parses the
+    # whole circuit again.
     lines = ["alter rp 1e12", "alter rn 1e12", "op", "let level=v(vcm)", 'echo "vcm_free $&level"',
              f"alter rp {common.SOURCE_OHMS}", f"alter rn {common.SOURCE_OHMS}", "op", "let level=v(vcm)", 'echo "vcm_loaded $&level"']
     for name, value in (("untrimmed", UNTRIMMED), ("held", code)):
