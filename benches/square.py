@@ -3,8 +3,8 @@ import numpy as np
 from benches import common, measure
 
 PERIOD = 1 / common.TARGET_HZ
-SETTLE = 2e-6
-PERIODS = 8
+SETTLE = 3e-6
+PERIODS = 4
 HARMONICS = 11
 LOAD_FALLS = 0.6e-6
 
