@@ -88,7 +88,6 @@ attribution: all
 noise: all
 	$(PYTHON) -m model.records noise
 
-# the shortest benches at the crossed corners (ff hot at 1.08 V, ff against wcs passives, ss against bcs
-# passives, ss hot at 1.32 V), outside CI; they use no drawn block, so nothing is built first
-crossed:
+# the whole circuit and the shortest benches at the crossed corners, outside CI (about 40 minutes on 8 cores)
+crossed: all
 	signoff run signoff/long/crossed.toml

@@ -12,11 +12,9 @@ def main():
         print(f"search code {searched:2d}: peak {frequency / 1e6:.4f} MHz")
 
     # CORNER RUNS
-    # vcm with the attenuator unloaded, then loaded as in service
-    # The source resistors are altered in place, because alterparam needs a reset, which parses the
-    # whole circuit again.
-    lines = ["alter rp 1e12", "alter rn 1e12", "op", "let level=v(vcm)", 'echo "vcm_free $&level"',
-             f"alter rp {common.SOURCE_OHMS}", f"alter rn {common.SOURCE_OHMS}", "op", "let level=v(vcm)", 'echo "vcm_loaded $&level"']
+    # vcm loaded as in service, against the bias alone; with the drive cut off instead, x floats and
+    # that operating point stalled at tt, -40 C, 1.32 V with bcs passives
+    lines = ["op", "let level=v(vcm)", 'echo "vcm_loaded $&level"']
     for name, value in (("untrimmed", UNTRIMMED), ("held", code)):
         lines += [*common.select_code(value, corner.vddd), "ac dec 100 1meg 20meg",
                   "let gain=db((v(outp)-v(outn))/(v(xp)-v(xn)))", f"wrdata {name}.txt gain"]
@@ -26,7 +24,7 @@ def main():
     log = common.run(deck, corner.folder, "corner")
 
     # FIGURES
-    shift = 1000 * (common.echoed(log, "vcm_loaded") - common.echoed(log, "vcm_free"))
+    shift = 1000 * (common.echoed(log, "vcm_loaded") - common.bias_vcm(corner, UNTRIMMED))
     freq, gain = measure.read_table(corner.folder / "untrimmed.txt", 1)
     _, peak_untrimmed = measure.peak(freq, gain)
     freq, gain = measure.read_table(corner.folder / "held.txt", 1)

@@ -158,6 +158,26 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
+def bias_vcm(corner, code):
+    """vcm of the bias alone, with the held code and no attenuator current."""
+    bits = code_bits(code)
+    deck = f"""* almpi bias alone
+.include "{corner.header}"
+.include "{corner.netlist}"
+VA vdda 0 {{vdd}}
+{chr(10).join(f"VT{bit} t{bit} 0 {{vddd*{level}}}" for bit, level in enumerate(bits))}
+XB vbn vbp vbpc vcm t0 t1 t2 t3 vdda 0 bias
+.control
+set num_threads=1
+op
+let level=v(vcm)
+echo "vcm_free $&level"
+.endc
+.end
+"""
+    return echoed(run(deck, corner.folder, "bias"), "vcm_free")
+
+
 # AC NETLIST
 
 def ac_circuit(header, netlist, vdda, vddd):

@@ -48,7 +48,8 @@ def main():
                 [[f"{f:.6g}", f"{a:.4f}", f"{b:.3f}", f"{c:.4f}", f"{d:.3f}"]
                  for f, a, b, c, d in zip(freq, x_db, x_deg, drive_db, drive_deg)])
     peak_hz, peak_db = measure.peak(freq, x_db)
-    _, drive_peak_db = measure.peak(freq, drive_db)
+    # the front end's poles tilt the response from the drive, so it is read at the carrier, not at a peak
+    drive_db_at_carrier = measure.gain_at(freq, drive_db, common.TARGET_HZ)
 
     # PEAK OF EVERY CODE
     peaks = {}
@@ -67,7 +68,7 @@ def main():
     print(f"code = {held}")
     print(f"peak_mhz = {peak_hz / 1e6:.5f}")
     print(f"peak_db = {peak_db:.4f}")
-    print(f"drive_peak_db = {drive_peak_db:.4f}")
+    print(f"drive_4mhz_db = {drive_db_at_carrier:.4f}")
     print(f"code0_mhz = {frequencies[0] / 1e6:.5f}")
     print(f"code15_mhz = {frequencies[-1] / 1e6:.5f}")
     print(f"step_max_pct = {max(steps):.3f}")

@@ -64,26 +64,6 @@ wrdata latch.txt v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3)
 """
 
 
-def free_vcm(corner, code):
-    """vcm of the bias alone, with the held code and no attenuator current."""
-    bits = common.code_bits(code)
-    deck = f"""* almpi bias alone
-.include "{corner.header}"
-.include "{corner.netlist}"
-VA vdda 0 {{vdd}}
-{chr(10).join(f"VT{bit} t{bit} 0 {{vddd*{level}}}" for bit, level in enumerate(bits))}
-XB vbn vbp vbpc vcm t0 t1 t2 t3 vdda 0 bias
-.control
-set num_threads=1
-op
-let level=v(vcm)
-echo "vcm_free $&level"
-.endc
-.end
-"""
-    return common.echoed(common.run(deck, corner.folder, "bias"), "vcm_free")
-
-
 def main():
     corner = common.corner_from_environment()
     code, _ = common.search_code(corner)
@@ -115,7 +95,7 @@ def main():
     print(f"h3_rej_db = {measure.h3_rejection_db(pins_h, out_h):.4f}")
     print(f"h3_rej_x_db = {measure.h3_rejection_db(x_h, out_h):.4f}")
     print(f"power_mw = {1000 * current * corner.vdd:.5f}")
-    print(f"vcm_shift_mv = {1000 * (vcm - free_vcm(corner, code)):.3f}")
+    print(f"vcm_shift_mv = {1000 * (vcm - common.bias_vcm(corner, code)):.3f}")
     print(f"settle_pct = {measure.envelope_change_pct(time, out, common.TARGET_HZ, PERIODS):.3f}")
 
 

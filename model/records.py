@@ -22,7 +22,7 @@ CORNERS = {"yield": ["slow_cold"], "sweep": ["typ", "slow", "fast", "slow_cold"]
            "attribution": ["fast", "slow_cold", "slow_cold_1v32"]}
 CROSSINGS = {"slow_cold_1v32": ("slow_cold", ("vdd=1.32", "vddd=1.32"), "ss, -40 C, 1.32 V, wcs")}
 PARALLEL = 2
-SQUARE_FIGURES = ("code", "vout_mv", "thd_dbc", "h3_rej_db", "h3_rej_x_db", "power_mw", "vcm_shift_mv")
+SQUARE_FIGURES = ("code", "vout_mv", "thd_dbc", "h3_rej_db", "h3_rej_x_db", "power_mw", "vcm_shift_mv", "settle_pct")
 DRAWS = 10_000
 SEED = 20
 PEAK_TOLERANCE = 0.06
@@ -93,7 +93,7 @@ def bench_figures(text, names):
 
 
 def transistors(config, corner):
-    """The square bench at a corner. It prints vcm_shift_mv last, so every figure must be there."""
+    """The square bench at a corner. It prints settle_pct last, so every figure must be there."""
     out = ROOT / "build" / "signoff" / f"attribution_square_{corner}"
     try:
         folder = signoff_sim(config, "square", corner, out)
