@@ -65,17 +65,21 @@ Block diagram
 
     carrier_p -> buf_4 -+                 +------------------ filter ------------------+
                         +-> atten -> x -> | gm_in -> node 1 <--> gyrator <--> node 2 ---+-> outp/outn
-    carrier_n -> buf_4 -+  (floating      |   gm_s    (C1)   (A, B, three   (C2)  gm_L |   (coil-driver
-                            shunt)        |                   cmfbs, CL)               |    input, 1 pF a side)
+    carrier_n -> buf_4 -+  (two RC        |   gm_s    (C1)   (A, B, three   (C2)  gm_L |   (coil-driver
+                            poles)        |                   cmfbs, CL)               |    input, 1 pF a side)
     trim_code[3:0], trim_load, rst_n -> trim_latch -> t[3:0] to every unit and the bias  |
     bias (constant gm on the trimmed reference, start-up, vcm, cascode bias) -> vbn, vbp, vbpc, vcm
 
 Operation
 ---------
 
-The two buffers swing between vss and vddd. The attenuator's rppd series arms (2 x 200 kohm) and
-its floating shunt (42.7 kohm across x) scale the square so that the output is 150 mV at typical.
-x takes the carrier's mean as its common mode, and vcm carries no current.
+The two buffers swing between vss and vddd. The attenuator is two RC sections of rppd and
+cap_cmim: 60 kohm arms into 250 fF across the pair, then 140 kohm arms into a floating shunt of
+60.9 kohm and 415 fF across x. With gm_in's gates this places two real poles near 5.6 and 9 MHz at
+typical, and the square reaches x with its third harmonic 9.5 dB lower against its fundamental
+(7.7 dB with bcs passives, 10.8 dB with wcs). The ratio is set so that the output is 150 mV at
+typical. Since the poles move with the passives, the output is larger with bcs passives and
+smaller with wcs. x takes the carrier's mean as its common mode, and vcm carries no current.
 
 The filter holds 28 identical folded units:
 
@@ -431,23 +435,24 @@ runs small-signal AC at the corner's own temperature and supply. It records the 
 held code from x and from the buffer outputs (dp, dn, so the attenuator is included), and the
 peak of all 16 codes. The gyrator is extracted and the other blocks are schematics.
 
-The figures and the trim table below are from run 18, one run of
+The figures and the trim table below are from run 24, one run of
 ``signoff sim signoff/long/curves.toml curves --corner typ,slow,fast,slow_cold -j 2`` (``make
-curves``, 13 minutes with two corners at a time) on the circuit of this commit. The records are
-``doc/records/curves_*.csv``, and the pictures are drawn from them by ``python3 -m doc.plots``.
+curves``) on the circuit of this commit. The records are ``doc/records/curves_*.csv``, and the
+pictures are drawn from them by ``python3 -m doc.plots``.
 
 .. image:: response_x.png
 
 The prototype is the ideal ladder of ``design/pi.py`` at 4 MHz. Its peak gain from x is exactly
 0 dB, so the distance between a curve's peak and 0 dB is the insertion loss at the held code. In
-this run the held codes peak at 4.100 MHz (typ, code 0111), 3.831 MHz (slow, 1110), 4.111 MHz
+this run the held codes peak at 4.101 MHz (typ, code 0111), 3.831 MHz (slow, 1110), 4.110 MHz
 (fast, 0000) and 4.084 MHz (slow_cold, 1110), with -0.11, -0.30, 0.33 and -0.48 dB of loss (a
 negative loss is a peak above the prototype's).
 
 .. image:: response_drive.png
 
-From the buffer outputs the attenuator takes about 20 dB off, and the peak sits at -20.2 dB (typ),
--20.0 dB (slow), -20.7 dB (fast) and -19.9 dB (slow_cold).
+From the buffer outputs the attenuator takes about 20 dB off at the carrier: the gain at 4 MHz is
+-20.3 dB (typ), -21.5 dB (slow), -19.9 dB (fast) and -20.8 dB (slow_cold). Its two poles tilt the
+response below the peak and steepen it above, by 9.5 dB more at 12 MHz than at 4 MHz at typical.
 
 .. image:: trim.png
 
@@ -577,24 +582,37 @@ that made it. They are model figures, not transistor figures.
      - ``make yield``
    * - output and THD against carrier amplitude (0.5 to 2 times nominal) and duty cycle (45 to 55 %)
      - THD at nominal carrier, typ, slow, fast, slow_cold
-     - -44.78, -49.48, -43.42, -44.87 dBc
+     - -54.21, -64.30, -47.32, -51.47 dBc
      - ``make sweep``
    * - the same, 45 % or 55 % duty
      - THD
-     - -38.6 to -42.2 dBc
+     - -40.4 to -48.4 dBc
      - ``make sweep``
    * - output noise, an estimate from .noise
      - density at 4 MHz and noise in 3.5 to 4.5 MHz, typ and slow
      - 202 and 243 nV/rtHz, 189 and 219 uV rms
      - ``make noise``
+   * - third-harmonic attribution at fast, slow_cold and ss, -40 C, 1.32 V
+     - largest group share; model against transistor rejection
+     - B2 at every corner (40.4 to 41.1 dB alone); 37.78 against 35.28 dB at fast, 41.94 against 42.13 dB at slow_cold, 38.96 against 38.44 dB at ss, -40 C, 1.32 V
+     - ``make attribution``
 
 The bias carries most of the mismatch: the gm error that it shares with every unit is 0.99 %
 (sigma), against 0.25 % for a unit's own. Since the 10 kohm gate resistors went in, the rppd
 share of a unit's noise is 10.9 and 11.3 % at typ and slow (7.6 and 7.5 % before), and the output
 density rose from 194 to 202 nV/rtHz at typ and from 210 to 243 nV/rtHz at slow; the records do
-not separate the rest of that rise. At fast the output stops near 225 mV above 1.5 times
-the nominal carrier, because the units at code 0000 run out of current, and THD rises to -37.4 dBc.
-At slow the model's THD falls as the carrier grows, which we report as the model gives it.
+not separate the rest of that rise. The two-pole front end left the noise within 0.2 nV/rtHz. At
+fast the output stops near 222 mV above 1.5 times the nominal carrier, because the units at code
+0000 run out of current, and THD rises to -37.4 dBc. At slow the model's THD falls as the carrier
+grows up to 1.25 times nominal, which we report as the model gives it.
+
+The attribution record (``doc/records/attribution.md``, run 23) solves the model's time solution
+with each unit group made linear in turn and gives each group's share of the output's third
+harmonic as a phasor against the ladder's own part. B2 makes the largest share at fast, slow_cold
+and ss, -40 C, 1.32 V, then gm_L and A1, as the ideal ladder's weights predict. With the two-pole
+front end the ladder's own part is 44.0 to 48.7 dB down there, and the units' part (39.5 to
+39.9 dB) sets the rejection. The model reads 2.5 dB above the transistors at fast, because its
+units' transfers are DC sweeps (Model of errors and noise, Limits).
 
 .. image:: records/yield.png
 
@@ -665,8 +683,16 @@ The prototype is the worked example of the web article *Pi and T Matching Networ
 - **Trim centring.** The code is chosen at 27 C and 1.2 V and then held, and the peak drifts
   with temperature, by more when hot than when cold. The search therefore aims 1.5 % high
   (4.06 MHz) to centre that drift in the specification's window of 3.76 to 4.24 MHz. In the curves
-  run (run 18) the held code's peak moved by +0.05 % at typ, -6.22 % at slow, +2.91 % at fast and
+  run (run 24) the held code's peak moved by +0.05 % at typ, -6.22 % at slow, +2.91 % at fast and
   -0.02 % at slow_cold against its own peak at 27 C and 1.2 V.
+- **Two-pole front end.** The prototype is driven by a sine source, but almpi is driven by a
+  square whose third harmonic is a third of its fundamental. The ladder alone passes it about
+  36 dB down at the cold corners, and the units' own third harmonic adds to that almost in phase,
+  so the specification's 34 dB was missed at -40 C. The attenuator therefore carries two RC poles
+  near 5.6 and 9 MHz at typical, which take 7.7 to 10.8 dB more off the third harmonic than off
+  the fundamental over the passive corners. They cost 2.6 dB at 4 MHz at typical, which the
+  attenuator's ratio makes up, and they spread the output over the passive corners by about
+  +/-0.8 dB.
 - **Ladder capacitors from simulation.** C1, CL and C2 were set from the simulated peak with the
   extracted gyrator in the filter, less the units' capacitance and the 1.9, 1.5 and 1 pF a side to
   ground that slow the common-mode loops of nodes 1, L and 2. They place fast's code 0000 between

@@ -164,3 +164,120 @@ extracted gyrator, unless the row says schematic.
      - Single-block mismatch runs were started to find the dominant contributor. The mismatch row
        runs with the extracted gyrator, and signoff prints the spread of the samples.
      - ``ac`` bench: ``mismatch_yield`` at slow_cold (pending list holds the sigma budget)
+
+Review of the drawn circuit
+---------------------------
+
+The landed circuit, with the gyrator drawn and extracted, was run through CI on a clean clone,
+and the square bench was run again at the cold crossings with a 1.32 V supply and with half the
+carrier at x. A reviewer with no part in the plan then read the specification, the plan, the
+cells and those figures. Seven cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The whole circuit's third-harmonic rejection fails at -40 C: 32.64 dB at fast, 32.94 dB at
+       slow_cold and 30.56 dB at ss, -40 C, 1.32 V. The units' third harmonic grows with the
+       square of the swing and adds in phase to the ladder's own.
+     - Blocks the headline row
+     - The attenuator is now two RC sections with poles near 5.6 and 9 MHz at typical (Design
+       failures, Third-harmonic rejection at the cold corners). The model's time solution
+       attributes the units' part to each group, B2 first.
+     - ``square`` bench: ``h3_rej_db`` at every corner in CI and at every crossing in
+       ``signoff/long/crossed.toml`` (``make crossed``); ``make attribution``
+   * - The square bench took its FFT while the envelope still moved (1.6 % over the window at slow
+       and fast).
+     - Measurement
+     - The transient starts with the latch open on the held code, so the bias starts there; the
+       window runs from 2 us, and the bench prints the envelope's change over it.
+     - ``square`` bench: ``settle_pct``, project row ``square_settled`` (at most 0.2 %) at every
+       corner and crossing
+   * - Shaping the bias over temperature moves the peak with the code held, which the search at
+       27 C cannot see.
+     - Blocks the peak and yield rows
+     - The lever was not used. A cold boost that does not follow the code also changes the trim
+       law, and the trim range has under 0.4 % to spare (Design failures, same note).
+     - ``ac`` bench: ``peak_mhz``, ``drift_pct`` at every corner; ``mismatch_yield``
+   * - The peak budget did not add up and left out the 1.5 % aim.
+     - Blocks the yield row if the drift is used
+     - No drift was added. The held peaks and the mismatch samples' peaks are printed.
+     - ``ac`` bench: ``drift_pct``; ``mismatch_yield`` at slow_cold
+   * - A lower aim alone leaves fast with no trim room and does not move its peak.
+     - Breaks a project row, gains nothing
+     - The aim and the code range were left where they were.
+     - ``ac`` bench: ``end_room_pct``, ``peak_mhz`` at fast
+   * - With front-end poles the worst cold crossing uses bcs passives, which the crossed set left
+       out.
+     - Blocks the row at an allowed crossing
+     - ``signoff/long/crossed.toml`` holds -40 C at 1.32 V for ss and tt with bcs and with wcs
+       passives, and runs the ac, square and cmloop benches at every crossing.
+     - ``make crossed``
+   * - The power budget was spent, and moving current between groups cannot give the units
+       enough on its own.
+     - Costs margin
+     - No current was added; the front end costs no power.
+     - ``square`` bench: ``power_mw`` at typ; ``h3_rej_db`` at every corner
+
+Review of the two-pole front end
+--------------------------------
+
+The front end alters the architecture, so before it was built a reviewer with no part in it read
+the specification, the plan, the cells and the change with its first figures, ran single benches
+on a scratch copy, and reported eight cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - tt, -40 C, 1.32 V with bcs passives reads 33.95 dB once the bench is settled, and ss at the
+       same crossing reads less; neither was on the pending list.
+     - Blocks the row at two allowed crossings
+     - The units' part needs more current at the low codes or a more linear unit; the attempts
+       are in Design failures. Both crossings stand on ``signoff/pending`` under ``crossed:``.
+     - ``make crossed``: ``square`` at ``cold_high_ss_bcs`` and ``cold_high_tt_bcs``
+   * - The change's first figures came from an unsettled window and read high (fast 35.56 dB
+       against 35.43 dB settled).
+     - Measurement
+     - Every figure was taken again with the settled bench.
+     - ``square`` bench: ``settle_pct`` row at every corner and crossing
+   * - The model's one-pole fit of the front end returns a negative pole for two poles, and the
+       time model then drives x 2.3 dB too high.
+     - Blocks the model's time records
+     - The model measures the attenuator and gm_in's input from 10 kHz to 1 GHz and applies the
+       complex ratio at each carrier harmonic; the fit is gone.
+     - pytest: a two-pole network gives the analytic drive at every harmonic and matches a direct
+       time solution
+   * - The plan's in-phase sum with the review's split predicts 36.2 dB at fast, against 35.43 dB.
+       The front end turns the units' part against the linear part by 3 phi(4 MHz) - phi(12 MHz),
+       and at bcs the two parts add almost in phase.
+     - Costs margin
+     - The attribution record gives each part and each group as a phasor against the linear part.
+     - ``make attribution``
+   * - ``make crossed`` had no prerequisites, but the crossings now need the drawn gyrator and the
+       latch netlist.
+     - A check that cannot run fails
+     - The target builds ``all`` first.
+     - ``make crossed`` from a clone without ``build/``
+   * - ``h3_rej_x_db`` no longer compares two squares, so its gap to ``atten12_db`` is no longer the
+       units' distortion.
+     - Misleading figure
+     - It is kept as the filter's own rejection from x, and the datasheet says what it measures.
+     - ``square`` bench output
+   * - The shunt's comment gave 58.9 kohm where the drawn resistor is 60 kohm.
+     - Minor
+     - The shunt was reset for 150 mV at typical and its comment gives the drawn value.
+     - ``square`` bench: ``vout_mv`` at typ
+   * - The datasheet, the model notes, the README and the pending list described the one-pole
+       front end.
+     - Minor
+     - They were rewritten with the change, and the curves and model records were run again.
+     - ``make curves``, ``make sweep``, ``make noise``

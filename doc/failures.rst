@@ -367,3 +367,74 @@ before) and 4.108 MHz at fast, untrimmed loss -0.30 to -0.11 dB, 36.10 dB at 12 
 model's output density at slow rose from 210 to 243 nV/rtHz. The split legs left the trim range
 at the crossed corner fast_hot_low at +19.97 %, since they change the phase of the codes and not
 their gm.
+
+Third-harmonic rejection at the cold corners
+--------------------------------------------
+
+With the trim legs split, the square bench still read 32.64 dB at fast and 32.94 dB at slow_cold,
+and 30.56 dB at ss, -40 C, 1.32 V. The square bench then took its window while the bias was still
+moving from code 1000 to the held code, and once it started from the held code fast read 32.27 dB.
+The rejection is the in-phase sum of the ladder's own part (its 12 MHz response against 4 MHz,
+36.1 dB at fast) and the units' own third harmonic, which grows with the square of the swing. The
+model's attribution record (``make attribution``, run on the circuit before the change below)
+puts the largest share of the units' part on B2 at every cold corner, with A1 and gm_L next, and
+shows A1 partly cancelling B2. The front end added nothing, because its pole sat near 90 MHz.
+
+Four changes were tried. The figures are from ``signoff sim`` of the square bench on scratch
+copies, and the crossings from ``signoff/long/crossed.toml``. Those marked settled come from the
+bench that starts at the held code.
+
+- **Two-pole front end (kept).** The attenuator became two rppd and cap_cmim sections (60 and
+  140 kohm arms, 250 and 415 fF across the pair) with the shunt across x, which puts two real
+  poles near 5.6 and 9 MHz at typical and takes 9.5 dB more off the carrier's third harmonic than
+  off its fundamental (7.7 dB with bcs passives, 10.8 dB with wcs). Fast went to 35.43 dB settled,
+  slow_cold to 43.6 dB, typ to 43.2 dB and ss, -40 C, 1.32 V with wcs passives to 38.6 dB. The
+  poles cost 1.8 dB at 4 MHz with bcs passives and 2.6 dB at typical, so the output with bcs
+  passives rose by 0.8 dB against typical (172.8 mV at fast) and the units' part lost 1.6 dB
+  there. tt, -40 C, 1.32 V with bcs passives read 33.95 dB settled (173.1 mV), and ss at the same
+  crossing 33.70 dB before the bench was settled (176.3 mV).
+- **Every unit current raised 10 % (not kept).** Tails, sinks, folding sources and cmfb tails were
+  made 10 % wider on top of the front end. Fast read 36.08 dB and ss, -40 C, 1.32 V with bcs
+  passives 36.34 dB (neither settled), partly because the higher gm moved both corners to a lower
+  code and a smaller output (160 and 164 mV). Power at fast rose from 0.636 to 0.734 mW, so at
+  typical it would pass the specification's 0.8 mW (0.787 mW today). Only the cold end needs the
+  current, but a cold boost that does not follow the code changes the trim law: with the extra
+  current taken from a Vgs across a copy of the degeneration, code 0000 would gain more than code
+  1111, and the range at slow has only 0.36 % to spare.
+- **Current moved between tail and sink (not kept).** At the same unit current, tails of 1.8 I_b
+  with sinks of 2.0 I_b gave 32.15 dB at tt, -40 C, 1.32 V with bcs passives, and tails of 2.3 I_b
+  with sinks of 1.5 I_b gave 28.53 dB (settled, against 33.95 dB). The cascodes carry the sink
+  current less the signal, and at the low codes that the bcs corners hold they come close to
+  cut-off at the signal trough, so the present split is the better one.
+- **A narrower pair (not kept).** Halving the pair to 7 um moved the unit's third harmonic 1.3 dB
+  down at fast on a single-unit bench, but the trim bench's code 1111 then reached only +19.91 %
+  at slow.
+
+A flipped-follower unit was also built on a single-unit bench, without layout: each input device
+is a follower whose drain drives, through a source follower, the device that sinks the
+degeneration current, and a mirror of 3:4 gives the output, so the unit's gm is about 0.75/R.
+At the same current its third harmonic at the held codes was -52.0 dBc at fast, -50.0 dBc at
+slow_cold and -47.4 dBc at ss, -40 C, 1.32 V, against -41.2, -40.9 and -38.5 dBc for the folded
+unit. The trim bench gave -22.3 % and +22.2 %, but steps of 3.03 to 3.05 %, and its gm fell 4.3 %
+more than rppd's own coefficient from -40 C to 125 C. In the filter, with the gyrator as a
+schematic, the fast peak sat at 4.31 MHz at code 0000 and the slow search found no peak below
+7 MHz, so the unit's input admittance does not yet suit the ladder. It was not carried further.
+
+The row is met at the four locked corners with the front end. The two cold crossings with bcs
+passives stay on the pending list under ``crossed:``. What is left there is the units' own
+third harmonic at the largest swings, which only more current at low codes or a more linear unit
+will lower.
+
+Benches at the new crossings
+----------------------------
+
+The first ``make crossed`` on the circuit with the two-pole front end stopped at the ac bench at
+tt, -40 C, 1.32 V with bcs passives. Its reference operating point took vcm with the carrier drive
+cut off (1e12 ohm sources), which leaves x with no DC path but the 10 GOhm shunts. Gmin and source
+stepping both failed there, and ngspice's transient operating point ran past the bench's time-out.
+The reference is now vcm of the bias alone at the same code, the one that the square bench
+already used, and the ac bench solves only the operating point in service.
+
+The first ``make curves`` failed at three corners, because it took the peak of the response from
+the buffer outputs. The front end's poles now tilt that response, so its maximum lies at the low
+end of the sweep. The bench prints the gain from the buffer outputs at 4 MHz instead.

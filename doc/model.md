@@ -89,6 +89,10 @@ far the front end rounds the carrier.
   from the frequency model's. The attribution record gives both.
 - The front end is driven from 150 ohm with 1 ns edges in place of the two sg13g2_buf_4, and the
   10 fF wire loads at x are left out.
+- Each group's large-signal transfer is a DC sweep with the outputs held, so distortion that
+  depends on frequency or on the output swing is missing. At fast, where code 0000 leaves the
+  units the least current against their signal, the model's rejection reads 2.5 dB above the
+  transistors' (``make attribution``); at slow_cold and ss, -40 C, 1.32 V it is within 0.6 dB.
 
 ## Records
 
