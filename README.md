@@ -15,8 +15,8 @@ figure is simulated with its extracted netlist.
 ```
  carrier_p -> buf_4 -+                 +------------------ filter ------------------+
                      +-> atten -> x -> | gm_in -> node 1 <--> gyrator <--> node 2 ---+-> outp/outn
- carrier_n -> buf_4 -+  (floating      |   gm_s    (C1)   (A, B, three   (C2)  gm_L |   (coil-driver
-                         shunt)        |                   cmfbs, CL)               |    input, 1 pF a side)
+ carrier_n -> buf_4 -+  (two RC        |   gm_s    (C1)   (A, B, three   (C2)  gm_L |   (coil-driver
+                         poles)        |                   cmfbs, CL)               |    input, 1 pF a side)
  trim_code[3:0], trim_load, rst_n -> trim_latch -> t[3:0] to every unit and the bias  |
  bias (constant gm on the trimmed reference, start-up, vcm, cascode bias) -> vbn, vbp, vbpc, vcm
 ```
@@ -137,14 +137,15 @@ the two configurations side by side. Other targets:
 | `make logic` | the trim latch's self-checking testbench and reset test in Icarus |
 | `make flow` | trim_latch through the stock OpenROAD flow in `build/flow`, with slack at slow and fast |
 | `make powerup` | the power-up rows at every corner (15 to 30 minutes a corner) |
-| `make crossed` | the trim, start-up and headroom benches at the crossed corners (`signoff/long/crossed.toml`) |
+| `make crossed` | the whole circuit's benches and the trim, start-up and headroom benches at the crossed corners (`signoff/long/crossed.toml`) |
+| `make attribution` | the model's third-harmonic share of each unit group at fast, slow_cold and ss, -40 C, 1.32 V, beside the square bench's rejection |
 | `make curves` | the datasheet's response and peak-against-code records at every corner, from transistors |
 | `make yield` | the model's 10,000 mismatch draws at slow_cold, holding the slow code |
 | `make sweep` | the model's output and THD against carrier amplitude and duty cycle, every corner |
 | `make noise` | the model's output noise at typ and slow, an estimate from .noise |
 | `make plots` | the datasheet's pictures from `doc/records`, naming any record that is missing |
 
-The records of `make curves`, `make yield`, `make sweep` and `make noise` are committed in
+The records of `make curves`, `make yield`, `make sweep`, `make attribution` and `make noise` are committed in
 `doc/records`, each with the command that made it on its first line. The datasheet and the notes
 on the model (Model of errors and noise) are in `doc/`.
 
@@ -189,8 +190,13 @@ These points differ from the plan and are kept in the cells and benches:
   common-mode part on the node's cmc. All three cmfbs sit in the gyrator and leave it on their own
   ports (`cm1_fb`, `cm2_fb`, `cml_fb`), which the filter joins to the load-gate nets. Nodes 1, L and
   2 carry 1.9, 1.5 and 1 pF a side to ground to slow their common-mode loops.
-- The attenuator's shunt is one resistor across x, so vcm carries no current and is not buffered.
-  vcm and the cascode bias vbpc come from the bias cell.
+- The attenuator is two RC sections of rppd and cap_cmim (60 kohm arms into 250 fF across the
+  pair, then 140 kohm arms into the shunt and 415 fF across x), which put two real poles near 5.6
+  and 9 MHz at typical. They take 9.5 dB more off the carrier's third harmonic than off its
+  fundamental at typical (7.7 dB with bcs passives, 10.8 dB with wcs), because the ladder alone
+  passes the square's third harmonic only about 36 dB down at the cold corners. The shunt is one
+  floating resistor across x, so vcm carries no current and is not buffered. vcm and the cascode
+  bias vbpc come from the bias cell.
 - The ladder capacitors are set with the extracted gyrator in the filter, and the typical mid code
   peaks near 4.16 MHz, so that the trim's end codes sit on either side of the corner spread. The
   fast corner holds code 0000, whose peak at 27 C lies 1.62 % under the search target (run 15). At
