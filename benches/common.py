@@ -52,6 +52,11 @@ def corner_from_environment():
                   Path(values["header"]), Path(values["netlist"]), Path(values["dir"]), os.environ.get("SIGNOFF_SEED", ""))
 
 
+def is_mismatch(header):
+    """True for a header that loads the kit's mismatch sections, as a sample's does."""
+    return re.search(r"(?m)^\.lib \S+ \w+_mismatch\s*$", Path(header).read_text()) is not None
+
+
 def search_header(corner):
     """The corner's header at 27 C and 1.2 V, with mismatch sections swapped for the plain ones."""
     text = corner.header.read_text()

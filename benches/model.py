@@ -28,7 +28,9 @@ def unit_and_front(corner, code, band=blocks.BAND, points=blocks.POINTS_PER_DECA
 
 
 def gyrator(corner, code, band=blocks.BAND, points=blocks.POINTS_PER_DECADE):
-    common.run(blocks.gyrator_deck(corner, code, band, points), corner.folder, "gyrator")
+    common.run(blocks.gyrator_op_deck(corner, code, "gyrator_op.raw"), corner.folder, "gyrator_op")
+    start = common.write_nodeset(corner.folder / "gyrator_op.raw", corner.folder / "gyrator_op_nodeset.spice")
+    common.run(blocks.gyrator_deck(corner, code, band, points, start), corner.folder, "gyrator")
     return blocks.read_gyrator(corner.folder)
 
 
@@ -59,10 +61,6 @@ def model_of(corner, code, band=blocks.BAND, points=blocks.POINTS_PER_DECADE):
     unit, front, transfer = unit_and_front(corner, code, band, points)
     ladder = build.from_blocks(unit, gyrator(corner, code, band, points), capacitors(corner, band, points))
     return ladder, unit, front, transfer
-
-
-def is_mismatch(header):
-    return re.search(r"(?m)^\.lib \S+ \w+_mismatch\s*$", header.read_text()) is not None
 
 
 # TRANSISTORS
@@ -116,7 +114,7 @@ def main():
     print(f"transistor_peak_mhz = {reference_hz / 1e6:.5f}")
     print(f"peak_err_pct = {100 * (peak_hz / reference_hz - 1):.4f}")
 
-    if is_mismatch(corner.header):
+    if common.is_mismatch(corner.header):
         unit_sigma, bias_sigma, _ = mismatch(corner, code)
         print(f"gm_sigma_unit_pct = {100 * unit_sigma:.4f}")
         print(f"gm_sigma_bias_pct = {100 * bias_sigma:.4f}")
@@ -147,7 +145,7 @@ def keep_for_record(kind, corner, code, ladder, transfer, front, densities, refe
     kept = {"kind": kind, "corner": corner.name, "vddd": corner.vddd, "code": code, "ladder": ladder,
             "transfer": transfer, "front": front, "transistor_peak_hz": reference_hz}
     if kind == "yield":
-        header = corner.header if is_mismatch(corner.header) else mismatch_header(corner)
+        header = corner.header if common.is_mismatch(corner.header) else mismatch_header(corner)
         kept["sigma"] = mismatch(dataclasses.replace(corner, header=header), code)
     elif kind == "noise":
         kept["wide"] = model_of(corner, code, (1e4, 4e7), 60)[0]

@@ -412,19 +412,124 @@ run, labelled "run 15, make check on the circuit of this commit, named in the RE
 
 .. electrical table end
 
-In run 15 every row of the specification is met except the third-harmonic rejection, which
-reads 32.64 dB at fast and 32.94 dB at slow_cold against 34 dB. Of the project's own rows, the
-drift with the code held (-6.29 % at slow) and the headroom (-92.3 mV at slow, 41.9 mV at
-slow_cold) are missed. Each stands with its reason and its attempts in ``signoff/pending``. The
-untrimmed loss is negative at every corner: the peak stands 0.11 to 0.30 dB above the
-prototype's, because the gate resistors that cancel the lead of the drawn trim legs leave the
-gyrator's units lagging by 0.3 to 0.6 deg at typical (the model bench's block runs).
+In run 28 every row of the specification is met, the stretch rows included. The third-harmonic
+rejection reads 35.28 dB at fast, its worst corner, and 42.13 to 50.84 dB elsewhere. Of the
+project's own rows, the drift with the code held (-6.29 % at slow) and the headroom (-92.3 mV at
+slow, 41.9 mV at slow_cold) are missed. Each stands with its reason and its attempts in
+``signoff/pending``. The untrimmed loss is negative at every corner: the peak stands 0.11 to
+0.30 dB above the prototype's, because the gate resistors that cancel the lead of the drawn trim
+legs leave the gyrator's units lagging by 0.3 to 0.6 deg at typical (the model bench's block
+runs).
 
 The power-up rows (output settled within 10 us of the supplies, node common modes within 50 mV
-of vcm) are in ``signoff/long/powerup.toml`` (``make powerup``), outside CI. ``signoff sim`` of
-that bench met them at every corner on the same circuit (run 16, named in the README): settling
-in 3.5, 6.0, 2.25 and 8.75 us at typ, slow, fast and slow_cold, with node common modes within
-17.9 mV of vcm.
+of vcm) are in ``signoff/long/powerup.toml`` (``make powerup``), outside CI. Run 22, ``make
+powerup`` on the circuit of this commit, met them at every corner: settling in 3.5, 6.0, 2.25 and
+8.75 us at typ, slow, fast and slow_cold, with node common modes within 17.5 mV of vcm.
+
+Output and third-harmonic rejection over the operating range
+------------------------------------------------------------
+
+The buffers swing rail to rail, so the output follows vddd, and the front end's poles move with
+the passives, so it is larger with bcs passives than with wcs. The table gives the whole circuit
+with the square carrier at the four corners (run 28, CI on a clean clone) and at the eight
+crossings of ``signoff/long/crossed.toml`` (run 26, ``signoff run -j 6 signoff/long/crossed.toml``,
+the command of ``make crossed`` on six cores). Every figure comes from a window over which the output's fundamental moved by
+0.08 % or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - Code
+     - Output (mV)
+     - Rejection (dB)
+     - THD (dBc)
+   * - typ
+     - tt, 1.2 V, 27 C, typical
+     - 0111
+     - 150.0
+     - 43.14
+     - -52.61
+   * - slow
+     - ss, 1.08 V, 125 C, wcs
+     - 1110
+     - 112.0
+     - 50.84
+     - -60.19
+   * - fast
+     - ff, 1.32 V, -40 C, bcs
+     - 0000
+     - 174.7
+     - 35.28
+     - -44.75
+   * - slow_cold
+     - ss, 1.08 V, -40 C, wcs
+     - 1110
+     - 129.2
+     - 42.13
+     - -51.58
+   * - fast_hot_low
+     - ff, 1.08 V, 125 C, bcs
+     - 0000
+     - 125.3
+     - 47.14
+     - -56.48
+   * - fast_wcs
+     - ff, 1.32 V, -40 C, wcs
+     - 1101
+     - 149.8
+     - 39.75
+     - -49.24
+   * - slow_bcs
+     - ss, 1.08 V, 125 C, bcs
+     - 0001
+     - 134.7
+     - 50.58
+     - -59.90
+   * - slow_hot_high
+     - ss, 1.32 V, 125 C, wcs
+     - 1110
+     - 150.7
+     - 55.53
+     - -64.28
+   * - cold_high_ss_bcs
+     - ss, 1.32 V, -40 C, bcs
+     - 0001
+     - 181.9
+     - 32.67 (missed)
+     - -42.17
+   * - cold_high_ss_wcs
+     - ss, 1.32 V, -40 C, wcs
+     - 1110
+     - 152.0
+     - 38.44
+     - -47.93
+   * - cold_high_tt_bcs
+     - tt, 1.32 V, -40 C, bcs
+     - 0001
+     - 175.2
+     - 33.79 (missed)
+     - -43.30
+   * - cold_high_tt_wcs
+     - tt, 1.32 V, -40 C, wcs
+     - 1101
+     - 152.8
+     - 39.82
+     - -49.30
+
+Over all twelve the output runs from 112.0 mV (slow) through 150.0 mV (typ) to 181.9 mV
+(cold_high_ss_bcs), and the rejection from 32.67 dB (cold_high_ss_bcs) through 43.14 dB (typ) to
+55.53 dB (slow_hot_high). The specification's 34 dB is met at every corner and at six of the eight
+crossings. The two misses are the cold crossings at 1.32 V with bcs passives, where the swing is
+largest and the trim holds code 0001, which leaves the units the least current against their
+signal. There the units' own third harmonic sets the figure, and the rows stand on the pending
+list. The 8 MHz stretch row is also missed there (23.75 and 23.36 dB from x, against 24 dB), and
+the held peak of cold_high_ss_wcs lies 0.2 % inside the 4.24 MHz limit (4.231 MHz).
+
+``h3_rej_x_db``, which the square bench prints beside the row, is the rejection from x to the
+output. Since the front end rounds the carrier, x no longer holds the square's third harmonic, so
+it reads 27.5 dB at fast and is no longer the filter's own attenuation at 12 MHz.
 
 Curves
 ------
@@ -566,7 +671,7 @@ Model records
 
 The model of errors and noise is built from block runs at each corner (its notes, Model of errors
 and noise, give the runs and the equations). Its peak agrees with the transistors within 0.31 % at
-every corner (run 15). Its records are in ``doc/records``, each with the command
+every corner (run 28). Its records are in ``doc/records``, each with the command
 that made it. They are model figures, not transistor figures.
 
 .. list-table::

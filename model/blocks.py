@@ -142,15 +142,33 @@ def read_unit(folder):
 GYRATOR_PORTS = (("1", "g1p", "g1n"), ("L", "glp", "gln"), ("2", "g2p", "g2n"))
 
 
-def gyrator_deck(corner, code, band=BAND, points_per_decade=POINTS_PER_DECADE):
-    """The extracted gyrator with its own bias, every port held at vcm and driven in turn."""
-    lines = _head(corner, "almpi gyrator three-port", klu=True)
+def _gyrator_circuit(corner, code, title):
+    lines = _head(corner, title, klu=True)
     lines += ["VD vddd 0 {vddd}", *_trim(code), *_bias(), "",
               "* DEVICE UNDER TEST",
               "XG g1p g1n g2p g2n glp gln vcm vbn vbp vbpc t0 t1 t2 t3 cm1 cm2 cml cm1 cm2 cml vdda 0 gyrator",
               "", "* PORTS"]
     for node, plus, minus in GYRATOR_PORTS:
         lines += _pair(f"G{node}", plus, minus, "hold", ac=0)
+    return lines
+
+
+def gyrator_op_deck(corner, code, raw):
+    """The gyrator three-port's operating point alone, written to an ASCII raw file for a nodeset."""
+    lines = _gyrator_circuit(corner, code, "almpi gyrator operating point")
+    lines += ["", ".control", "set num_threads=1", "op", "set filetype=ascii", f"write {raw} all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def gyrator_deck(corner, code, band=BAND, points_per_decade=POINTS_PER_DECADE, nodeset=None):
+    """The extracted gyrator with its own bias, every port held at vcm and driven in turn.
+
+    ngspice solves each of the three AC runs' operating points from scratch, so a nodeset of the
+    same circuit's operating point, if given, takes each from a few iterations.
+    """
+    lines = _gyrator_circuit(corner, code, "almpi gyrator three-port")
+    if nodeset:
+        lines.append(f'.include "{nodeset}"')
     lines += ["", ".control", "set num_threads=1"]
     for node, _, _ in GYRATOR_PORTS:
         for other, _, _ in GYRATOR_PORTS:

@@ -25,23 +25,23 @@ figure is simulated with its extracted netlist.
 
 The figures below are from transistors, with the gyrator drawn, extracted (capacitance only) and
 simulated in the filter, and every other block as a schematic with estimated wire loads. They come
-from run 15, `make check` (the test command that CI runs) on the circuit of this commit, which runs
-`signoff run` on both configurations. The worst corner is named. The corners are typ (tt, 1.2 V,
-27 C), slow (ss, 1.08 V, 125 C, wcs), fast (ff, 1.32 V, -40 C, bcs) and slow_cold (ss, 1.08 V,
--40 C, wcs). The datasheet gives min, typical and max for every row.
+from run 28, `.ci/run` on a clean clone of this commit, which runs `make check` (the test command
+below) and with it `signoff run` on both configurations. The worst corner is named. The corners
+are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C, wcs), fast (ff, 1.32 V, -40 C, bcs) and
+slow_cold (ss, 1.08 V, -40 C, wcs). The datasheet gives min, typical and max for every row.
 
 | row of the specification | limit | worst figure | where |
 |---|---|---|---|
 | peak frequency after trim | 3.76 to 4.24 MHz | 3.828 MHz (4.081 to 4.108 MHz elsewhere) | slow |
 | untrimmed insertion loss at the peak | at most 2.0 dB | -0.11 dB (the peak stands 0.11 to 0.30 dB above the prototype's) | slow |
 | attenuation at 12 MHz against the peak, after trim | at least 34 dB | 36.10 dB | fast |
-| THD with the square carrier, after trim | at most -33 dBc | -42.07 dBc (stretch -40 dBc met) | fast |
-| mismatch yield at slow_cold, 40 samples holding the slow code | at least 0.95 | 1.00 (40 of 40, peaks 4.013 to 4.159 MHz, sigma of the peak 0.86 %) | slow_cold |
+| THD with the square carrier, after trim | at most -33 dBc | -44.75 dBc (stretch -40 dBc met) | fast |
+| mismatch yield at slow_cold, 40 samples holding the slow code | at least 0.95 | 1.00 (40 of 40, peaks 4.014 to 4.142 MHz, sigma of the peak 0.77 %) | slow_cold |
 | power from vdda, buffers excluded | at most 0.8 mW | 0.787 mW | typ |
 | trim range, code 0000 and 1111 against nominal gm | at most -20 %, at least +20 % | -20.80 %, +20.36 % | slow |
 | largest trim step | under 3 % | 2.932 % | slow_cold |
-| output fundamental, differential peak | 142.5 to 157.5 mV | 149.81 mV | typ |
-| third-harmonic rejection, square carrier in | at least 34 dB | 32.64 dB, missed (32.94 dB at slow_cold also missed, 34.87 and 39.44 dB at typ and slow) | fast |
+| output fundamental, differential peak | 142.5 to 157.5 mV | 150.00 mV | typ |
+| third-harmonic rejection, square carrier in | at least 34 dB | 35.28 dB (42.13, 43.14 and 50.84 dB at slow_cold, typ and slow) | fast |
 | common-mode loop phase margin, nodes 1, L, 2 | at least 45 deg | 53.5, 51.2, 74.3 deg | fast |
 | bias start-up after vdda settles (0.1 and 100 us ramps) | at most 10 us | 0.150 us | slow_cold |
 | attenuation at 8 MHz (stretch) | at least 24 dB | 24.14 dB | fast |
@@ -56,46 +56,64 @@ The project's own rows, from the same run:
 |---|---|---|---|
 | unit gm/go (printed, `trim.gm_go`) | budget 100 | 153 | slow |
 | the model's loss at the held code (`model.loss_db`) | at most 2.0 dB | 0.41 dB | fast |
-| vcm held under the carrier (ac, square) | within 10 mV | 0.001 mV, 2.92 mV | slow_cold, fast |
+| vcm held (ac against the bias alone, square) | within 10 mV | 0.50 mV, 0.79 mV | fast, fast |
+| output envelope over the square bench's window (`square.settle_pct`) | at most 0.2 % | 0.018 % | slow_cold |
 | trim end room | at least 1.5 % | 1.62 % (3.02 % at slow and slow_cold) | fast |
 | trim drift with the code held | within 3 % | -6.29 %, missed | slow |
 | headroom at the swing peaks, codes 0000 and 1111 | at least 50 mV | -92.3 mV, missed (PMOS cascode at code 1111) | slow |
 
-All four planted faults were caught in run 15 (below), and `signoff/gyrator.toml` ended SIGNOFF
-PASS. `signoff/almpi.toml` ended SIGNOFF FAIL in run 15 for one reason only: the pending list still
-held the end-room row, which the run met, and signoff asks for a row under which nothing fails to
-be removed. With that row gone it ends SIGNOFF OPEN, because the missed rows stand on the pending
-list.
+All four planted faults were caught in run 28 (below). `signoff/gyrator.toml` ended SIGNOFF PASS,
+and `signoff/almpi.toml` SIGNOFF OPEN, because the drift and headroom rows stand on the pending
+list. Run 28 took RUN28_TIME on 8 cores. Run 27, the same on the commit before the last bench
+changes, took 35 min 20 s, mostly in the 40 mismatch samples of the ac bench. Since then a sample
+runs only the held code from that code's own operating point, and the model bench solves the
+gyrator's operating point once for its three AC runs.
 
 The power-up rows (output settled within 10 us of the supplies, node common modes within 50 mV
 of vcm) are in `signoff/long/powerup.toml`, run by `make powerup` and not by CI, because one corner
-takes 15 to 30 minutes with the extracted gyrator. Run 16, `signoff sim signoff/long/powerup.toml
-powerup` at the four corners on the circuit of this commit, met them at every corner:
+takes 15 to 30 minutes with the extracted gyrator. Run 22, `make powerup` on the circuit of this
+commit, met them at every corner:
 
 | corner | settling after the supplies | node 1, L, 2 common mode against vcm |
 |---|---|---|
-| typ | 3.5 us | -3.8, +1.3, +0.3 mV |
+| typ | 3.5 us | -3.7, +1.3, +0.3 mV |
 | slow | 6.0 us | -0.2, -6.1, -4.8 mV |
-| fast | 2.25 us | -17.4, -4.7, -7.2 mV |
-| slow_cold | 8.75 us | +17.9, +13.7, +14.2 mV |
+| fast | 2.25 us | -17.5, -4.7, -7.3 mV |
+| slow_cold | 8.75 us | +17.3, +13.5, +14.0 mV |
 
 slow_cold settles 1.25 us inside the limit, because the unit gates put about 25 pF on vbp and
 60 pF on vbn, which the bias branches take several microseconds to charge.
 
-The shortest bench of each block was also run at corners that cross the specification's ranges:
-ff at 1.08 V and 125 C with bcs passives (fast_hot_low), ff at 1.32 V and -40 C with wcs passives
-(fast_wcs), ss at 1.08 V and 125 C with bcs passives (slow_bcs) and ss at 1.32 V and 125 C
-(slow_hot_high). Run 17 is `signoff run signoff/long/crossed.toml` (`make crossed`) on the circuit
-of this commit. It found:
+### Crossed corners
 
-| bench | worst figure | where |
+The whole circuit's benches (ac, square, cmloop) and the shortest bench of each block (trim,
+start-up, headroom) were also run at corners that cross the specification's ranges: ff at 1.08 V
+and 125 C with bcs passives (fast_hot_low), ff at 1.32 V and -40 C with wcs passives (fast_wcs), ss
+at 1.08 V and 125 C with bcs passives (slow_bcs), ss at 1.32 V and 125 C (slow_hot_high), and
+-40 C at 1.32 V for ss and tt with bcs and with wcs passives (cold_high_ss_bcs and so on). Run 26
+is `signoff run -j 6 signoff/long/crossed.toml`, the command of `make crossed` on six cores, on
+the circuit of this commit. It ended SIGNOFF OPEN with these misses, each on the pending list:
+
+| row | worst figure | where |
 |---|---|---|
-| trim range, code 1111 | +19.97 %, missed (at least +20 %) | fast_hot_low |
-| trim range, code 0000, and largest step | -20.38 %, 2.930 % | fast_hot_low, fast_wcs |
-| bias start-up | 0.13 us | slow_bcs |
-| headroom at the swing peaks | -126.0 mV and -78.7 mV, missed (PMOS cascodes at code 1111) | slow_bcs, fast_hot_low |
+| third-harmonic rejection, at least 34 dB | 32.67 dB and 33.79 dB, missed (38.44 dB and more elsewhere) | cold_high_ss_bcs, cold_high_tt_bcs |
+| trim range, code 1111, at least +20 % | +19.97 %, missed | fast_hot_low |
+| headroom at the swing peaks, at least 50 mV | -126.0 mV and -78.7 mV, missed (PMOS cascodes at code 1111) | slow_bcs, fast_hot_low |
+| attenuation at 8 MHz (stretch, gates nothing) | 23.36 dB and 23.75 dB, missed | cold_high_tt_bcs, cold_high_ss_bcs |
 
-The ac and cmloop benches of the whole filter were not run at these corners.
+Every other row held at every crossing: the peak after trim from 3.833 to 4.231 MHz, the untrimmed
+loss at most -0.07 dB, 35.45 dB at 12 MHz, THD -42.17 dBc at worst, common-mode margins of 47.98 deg
+(node L at cold_high_ss_bcs) and more, start-up within 0.13 us, and the output settled within
+0.071 %. The datasheet gives the output and rejection at every corner and crossing.
+
+### Third harmonic
+
+`make attribution` (run 23) solves the model's time solution at fast, slow_cold and ss, -40 C,
+1.32 V with each unit group made linear in turn (`doc/records/attribution.md`). B2 makes the
+largest share of the units' third harmonic at all three, then gm_L and A1. With the two-pole front
+end the ladder's own part lies 44.0 to 48.7 dB down there and the units' part (39.5 to 39.9 dB)
+sets the rejection. The model reads 2.5 dB above the transistors at fast, because its units'
+transfers are DC sweeps with the outputs held.
 
 ### Layout
 
@@ -127,7 +145,9 @@ make check      # unit tests, then signoff run on every configuration in signoff
 ```
 
 `make square` searches the trim code at 27 C and 1.2 V, loads it through the trim latch, and
-prints `vout_mv`, `thd_dbc`, `h3_rej_db` and `power_mw`. `make check` is what CI runs, and it runs
+prints `vout_mv`, `thd_dbc`, `h3_rej_db`, `power_mw` and `settle_pct`. The transient starts with
+the latch open on the held code, so the bias starts there, and the FFT takes four periods from
+3 us, over which the output's fundamental must move by no more than 0.2 % (`settle_pct`). `make check` is what CI runs, and it runs
 the two configurations side by side. Other targets:
 
 | target | what it does |
