@@ -12,10 +12,10 @@ def main():
         print(f"search code {searched:2d}: peak {frequency / 1e6:.4f} MHz")
 
     # CORNER RUNS
-    # A mismatch sample is judged on pass alone, so it runs the held code only, from that code's own
-    # operating point. The nominal run also takes the untrimmed response and vcm loaded as in
-    # service, against the bias alone; with the drive cut off instead, x floats and that operating
-    # point stalled at tt, -40 C, 1.32 V with bcs passives.
+    # A mismatch sample is judged on pass alone, so it runs the held code only, from its own operating
+    # point, which it reaches from the plain models' one that all samples share. The nominal run also
+    # takes the untrimmed response and vcm loaded as in service, against the bias alone; with the drive
+    # cut off instead, x floats and that operating point stalled at tt, -40 C, 1.32 V with bcs passives.
     sample = common.is_mismatch(corner.header)
     runs = (("held", code),) if sample else (("untrimmed", UNTRIMMED), ("held", code))
     lines = [] if sample else ["op", "let level=v(vcm)", 'echo "vcm_loaded $&level"']
@@ -23,7 +23,10 @@ def main():
         lines += [*common.select_code(value, corner.vddd), "ac dec 100 1meg 20meg",
                   "let gain=db((v(outp)-v(outn))/(v(xp)-v(xn)))", f"wrdata {name}.txt gain"]
     circuit = common.ac_circuit(corner.header, corner.netlist, "{vdd}", "{vddd}")
-    start = common.operating_point(circuit, corner.folder, runs[0][1], corner.vddd, "corner_op")
+    if sample:
+        start = common.nominal_operating_point(corner, code)
+    else:
+        start = common.operating_point(circuit, corner.folder, runs[0][1], corner.vddd, "corner_op")
     deck = circuit + common.KLU + f'.include "{start}"\n' + ".control\nset num_threads=1\n" + "\n".join(lines) + "\n.endc\n.end\n"
     log = common.run(deck, corner.folder, "corner")
 

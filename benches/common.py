@@ -1,3 +1,6 @@
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -62,12 +65,64 @@ def search_header(corner):
     text = corner.header.read_text()
     if not re.search(r"(?m)^\.temp ", text) or not re.search(r"(?m)^\.param vdd=", text):
         raise SystemExit(f"{corner.header} has no .temp or .param vdd line")
-    text = re.sub(r"(?m)^(\.lib \S+ \w+?)_mismatch\s*$", r"\1", text)
-    text = re.sub(r"(?m)^\.temp .*$", f".temp {SEARCH_TEMP}", text)
+    text = re.sub(r"(?m)^\.temp .*$", f".temp {SEARCH_TEMP}", nominal_text(corner.header))
     text = re.sub(r"(?m)^\.param (vdd|vddd)=.*$", rf".param \1={SEARCH_VDD}", text)
     path = corner.folder / "search_header.spice"
     path.write_text(text)
     return path
+
+
+def nominal_text(header):
+    """A header's text with mismatch sections swapped for the plain ones and the seed dropped, which
+    nothing draws from on the plain models."""
+    text = re.sub(r"(?m)^(\.lib \S+ \w+?)_mismatch\s*$", r"\1", Path(header).read_text())
+    return re.sub(r"(?m)^(\.options?\b.*?)\s+seed=\S+", r"\1", text)
+
+
+# WORK SHARED WITHIN ONE RUN
+
+def run_folder(corner):
+    """The folder of the signoff run that holds the corner's folder (signoff marks it with a .signoff
+    file and empties it at the start of each run), or the corner's own folder outside such a run."""
+    for folder in corner.folder.parents:
+        if (folder / ".signoff").is_file():
+            return folder
+    return corner.folder
+
+
+def shared(corner, kind, inputs, compute):
+    """compute() once for every corner, bench and mismatch sample of one run that has the same inputs.
+
+    The inputs are the texts and files that decide the result, so a key holds only for equal decks.
+    The first run to ask takes a lock, computes in its own folder and leaves a record; the others wait
+    on the lock and read the record. A run that stops while it holds the lock releases it and leaves no
+    record, so the next one computes. Each run writes KIND.from, naming the folder that computed.
+    """
+    digest = hashlib.sha256()
+    for part in inputs:
+        digest.update(part.read_bytes() if isinstance(part, Path) else str(part).encode())
+        digest.update(b"\0")
+    key = f"{kind}_{digest.hexdigest()[:20]}"
+    store = run_folder(corner) / "shared"
+    store.mkdir(exist_ok=True)
+    record = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not record.exists():
+            value = compute()
+            written = record.with_suffix(".part")
+            written.write_text(json.dumps({"folder": str(corner.folder), "value": value}))
+            written.replace(record)
+    data = json.loads(record.read_text())
+    (corner.folder / f"{kind}.from").write_text(f"{key} computed in {data['folder']}\n")
+    return data["value"]
+
+
+def deck_inputs(header_text, netlist):
+    """What a deck built by these benches reads: the header, the cells, the filter, and the benches' code."""
+    lines = [line for line in header_text.splitlines() if line.strip() and not line.startswith("*")]
+    return ["\n".join(lines), Path(netlist), ROOT / "cells" / "filter.spice",
+            Path(__file__), Path(measure.__file__)]
 
 
 # NGSPICE
@@ -257,6 +312,25 @@ def operating_point(circuit, folder, code, vddd, name):
     return write_nodeset(Path(folder) / f"{name}.raw", Path(folder) / f"{name}_nodeset.spice")
 
 
+def nominal_operating_point(corner, code):
+    """A .nodeset file for a mismatch sample to start from: the node voltages of the plain models at the
+    sample's corner and code, which every sample of the run shares. The nodeset is released once the
+    sample's own solution converges, so each sample still runs from its own operating point."""
+    text = nominal_text(corner.header)
+
+    def compute():
+        header = corner.folder / "nominal_header.spice"
+        header.write_text(text)
+        circuit = ac_circuit(header, corner.netlist, "{vdd}", "{vddd}")
+        operating_point(circuit, corner.folder, code, corner.vddd, "nominal_op")
+        return node_voltages(corner.folder / "nominal_op.raw")
+
+    voltages = shared(corner, "nominal_op", [*deck_inputs(text, corner.netlist), code, corner.vddd], compute)
+    path = corner.folder / "nominal_op_nodeset.spice"
+    path.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in voltages))
+    return path
+
+
 def write_nodeset(raw, path):
     path.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in node_voltages(raw)))
     return path
@@ -327,14 +401,23 @@ def next_round(peaks, target):
 
 
 def search_code(corner):
-    """The code whose peak is nearest the search target at the corner's process, 27 C and 1.2 V.
+    """The code whose peak is nearest the search target at the corner's process, 27 C and 1.2 V, on the
+    plain models, with the peaks that were run.
 
-    The end codes are run first, each from a cold operating point. Each later round runs an anchor and
-    its neighbours from the anchor's operating point, which is taken at the end of the round before, in
-    the same ngspice run, to save loading the circuit once more. The peaks that were run are returned
-    with the code.
+    Corners of one process and passives, every bench and every mismatch sample share the search's deck,
+    so one run computes it once for them all.
     """
     header = search_header(corner)
+    code, peaks = shared(corner, "search", deck_inputs(header.read_text(), corner.netlist),
+                         lambda: run_search(corner, header))
+    return code, {int(searched): frequency for searched, frequency in peaks.items()}
+
+
+def run_search(corner, header):
+    """The search itself. The end codes are run first, each from a cold operating point. Each later
+    round runs an anchor and its neighbours from the anchor's operating point, which is taken at the end
+    of the round before, in the same ngspice run, to save loading the circuit once more.
+    """
     circuit = ac_circuit(header, corner.netlist, SEARCH_VDD, SEARCH_VDD) + KLU
     peaks, codes, start, name = {}, [0, 15], None, "search_ends"
     while True:

@@ -360,8 +360,8 @@ The third-harmonic rejection stays missed and moved little at fast: the square b
 with 145.5 mV (33.73 dB and 132.1 mV before). The output now spreads less over the corners, and
 slow_cold, with the larger output, lost 0.8 dB.
 
-The kept circuit's figures are those of run 15 in the README (``make check`` on it): end room
-1.62 % at fast and 3.02 % at slow and slow_cold, the held peak 3.828 MHz at slow (3.772 MHz
+The kept circuit's figures were those of run 15 (``make check`` on it, named in the README of that
+commit): end room 1.62 % at fast and 3.02 % at slow and slow_cold, the held peak 3.828 MHz at slow (3.772 MHz
 before) and 4.108 MHz at fast, untrimmed loss -0.30 to -0.11 dB, 36.10 dB at 12 MHz at fast
 (36.98 dB before), drift -6.29 % at slow, and 0.787 mW. The gate resistors cost noise: the
 model's output density at slow rose from 210 to 243 nV/rtHz. The split legs left the trim range
@@ -438,3 +438,27 @@ already used, and the ac bench solves only the operating point in service.
 The first ``make curves`` failed at three corners, because it took the peak of the response from
 the buffer outputs. The front end's poles now tilt that response, so its maximum lies at the low
 end of the sweep. The bench prints the gain from the buffer outputs at 4 MHz instead.
+
+CI time
+-------
+
+With the square bench settled and the two-pole front end in place, CI on a clean clone took
+35 min 20 s on 8 cores (run 27), against 30 minutes. Of the 214 core-minutes that the benches of
+``signoff/almpi.toml`` took, the 40 mismatch samples of the ac bench took 133, because each
+sample solved three cold operating points of the whole filter after its search: the untrimmed
+code's, and the held code's twice. A sample is judged on ``pass`` alone, so it now runs the held
+code only, from that code's own operating point, and prints no untrimmed loss or vcm shift. Its
+figures were unchanged on two samples at slow_cold. The model bench, whose fault rerun closes
+every CI run, also solved the gyrator's operating point three times and now solves it once for
+its three AC runs, with the same figures at fast.
+
+That commit's CI still took 32 min 17 s (1937 s), again over 30 minutes. A mismatch sample
+takes the code found on the plain slow models at 27 C and 1.2 V, so every sample ran the same
+search as the nominal slow and slow_cold corners, about 100 s each, and then a cold operating
+point of about 40 s. A search and the samples' plain operating point are now computed once a run,
+by the first bench that needs them, and read by the others (``shared`` in the benches' common
+code, keyed on the deck's header, the netlist, the filter and the benches' code, under a lock in
+the run's folder). Each sample starts from the plain models' operating point at its corner and
+code, which ngspice releases once the sample's own solution converges. ``signoff sim`` of the ac
+bench at slow_cold took 3 min 5 s on 8 cores with its 40 samples, 13 s a sample, and printed the
+same figures as before: 40 of 40 pass, peaks 4.0143 to 4.1423 MHz, sigma of the drift 0.772 %.

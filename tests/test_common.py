@@ -18,6 +18,7 @@ HEADER = """.lib /kit/models/cornerMOSlv.lib mos_ss_mismatch
 def corner_in(folder, header=HEADER):
     path = folder / "header.spice"
     path.write_text(header)
+    (folder / "cells.spice").write_text("* cells\n")
     return common.Corner("slow_cold", 1.08, 1.08, -40, path, folder / "cells.spice", folder, "7")
 
 
@@ -28,6 +29,7 @@ def test_search_header_is_nominal_at_27c_and_1v2(tmp_path):
     assert "mismatch" not in text
     assert ".temp 27\n" in text and ".temp -40" not in text
     assert ".param vdd=1.2\n" in text and ".param vddd=1.2\n" in text
+    assert "seed" not in text and ".option method=gear\n" in text
 
 
 def test_search_header_without_temperature_fails(tmp_path):
@@ -136,6 +138,62 @@ def test_search_finds_the_nearest_code_from_few_runs(tmp_path, monkeypatch, scal
     assert names[0] == "search_ends" and ".nodeset" not in FakeSession.decks[0][1]
     for name, deck in FakeSession.decks[1:]:
         assert f'search_op{name.removeprefix("search")}_nodeset.spice"' in deck
+
+
+# WORK SHARED WITHIN A RUN
+
+def run_corner(run, name, header=HEADER):
+    folder = run / "spec" / "ac" / name
+    folder.mkdir(parents=True)
+    return corner_in(folder, header)
+
+
+def test_shared_computes_once_for_equal_inputs(tmp_path):
+    (tmp_path / ".signoff").write_text("")
+    first, second = run_corner(tmp_path, "slow_cold"), run_corner(tmp_path, "slow_cold_sample_1")
+    calls = []
+
+    def compute():
+        calls.append(1)
+        return {"code": 9}
+
+    assert common.shared(first, "thing", ["deck", first.netlist], compute) == {"code": 9}
+    assert common.shared(second, "thing", ["deck", second.netlist], compute) == {"code": 9}
+    assert len(calls) == 1
+    assert str(first.folder) in (second.folder / "thing.from").read_text()
+    common.shared(second, "thing", ["another deck", second.netlist], compute)
+    assert len(calls) == 2
+
+
+def test_shared_leaves_no_record_when_the_computation_stops(tmp_path):
+    (tmp_path / ".signoff").write_text("")
+    corner = run_corner(tmp_path, "typ")
+
+    def stops():
+        raise SystemExit("ngspice failed")
+
+    with pytest.raises(SystemExit):
+        common.shared(corner, "thing", ["deck"], stops)
+    assert common.shared(corner, "thing", ["deck"], lambda: 3) == 3
+
+
+def test_shared_stays_in_the_corner_folder_outside_a_run(tmp_path):
+    corner = corner_in(tmp_path)
+    assert common.run_folder(corner) == tmp_path
+    common.shared(corner, "thing", ["deck"], lambda: 1)
+    assert (tmp_path / "shared").is_dir()
+
+
+def test_a_sample_and_its_corner_share_the_search_deck(tmp_path):
+    (tmp_path / ".signoff").write_text("")
+    nominal = run_corner(tmp_path, "slow_cold", HEADER.replace("_mismatch", "").replace("seed=7 ", ""))
+    sample = run_corner(tmp_path, "slow_cold_sample_3", "* slow_cold sample 3\n" + HEADER.replace("seed=7", "seed=3"))
+    hot = run_corner(tmp_path, "slow", HEADER.replace("-40", "125"))
+    texts = [common.search_header(corner).read_text() for corner in (nominal, sample, hot)]
+    inputs = [common.deck_inputs(text, corner.netlist)[0] for text, corner in zip(texts, (nominal, sample, hot))]
+    assert inputs[0] == inputs[1] == inputs[2]
+    assert common.deck_inputs(common.nominal_text(nominal.header), nominal.netlist)[0] != \
+        common.deck_inputs(common.nominal_text(hot.header), hot.netlist)[0]
 
 
 def test_next_round_reads_the_anchor_off_the_log_law():

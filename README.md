@@ -202,7 +202,7 @@ These points differ from the plan and are kept in the cells and benches:
 - Every unit is folded. The NMOS pair drives PMOS cascodes whose sources sit about 0.25 V under
   vdd, and each output has an NMOS sink cascoded from vcm. A plain degenerated pair cannot pass the
   intrinsic gain of its own device (about 24 for sg13_lv nmos at L = 1 um), and the fold gives gm/go
-  of 153 to 322 on the trim bench over the four corners (run 15). The input lag
+  of 153 to 322 on the trim bench over the four corners (run 28). The input lag
   network of the first circuit is gone; a single 10 kohm rppd into each gate now lags every unit
   about 0.5 deg, which cancels the lead that the drawn trim legs' wiring adds to the gyrator's
   units.
@@ -219,7 +219,7 @@ These points differ from the plan and are kept in the cells and benches:
   bias vbpc come from the bias cell.
 - The ladder capacitors are set with the extracted gyrator in the filter, and the typical mid code
   peaks near 4.16 MHz, so that the trim's end codes sit on either side of the corner spread. The
-  fast corner holds code 0000, whose peak at 27 C lies 1.62 % under the search target (run 15). At
+  fast corner holds code 0000, whose peak at 27 C lies 1.62 % under the search target (run 28). At
   more than about 1.8 % the search would take code 0001 there, and the +3 % drift at -40 C would
   carry the held peak past 4.24 MHz (Design failures, Split trim legs on the drawn unit).
 - The trim search keeps the code whose peak at 27 C and 1.2 V is nearest 4.06 MHz. It runs the
@@ -233,7 +233,16 @@ These points differ from the plan and are kept in the cells and benches:
   released once the solution converges, so the figures do not move: `signoff sim` of ac at typ
   and slow, and of cmloop and square at typ, printed the same figures as before to the last digit.
   Those decks and the square carrier's transient use KLU, which is kept out of any deck that runs
-  `.noise`.
+  `.noise`. The trim search runs each round in one ngspice session, and takes the next anchor's
+  operating point in the run that found it. A mismatch sample of the ac bench runs the held code
+  alone, from its own operating point, because only its `pass` is judged. The search, which
+  depends only on the process's plain models at 27 C and 1.2 V, and the samples' plain operating
+  point are computed once a run by the first bench that needs them and read by the others, keyed
+  on all that their decks read; each sample starts from that operating point and converges to its
+  own.
+- The square bench solves its operating point with the trim latch open on the held code, so the
+  bias starts there. A code loaded later takes microseconds to charge the unit gates on vbp and
+  vbn, and the envelope then still moved by 1.6 % over the FFT window.
 - The two low trim bits are series segments at the centre of the degeneration and share a small
   resistor, so their steps stay equal; bits 2 and 3 are parallel legs, each split 1/6, 2/3, 1/6
   with its two switches between the pieces, so that an open leg leaves a sixth hanging on each
