@@ -119,10 +119,14 @@ def shared(corner, kind, inputs, compute):
 
 
 def deck_inputs(header_text, netlist):
-    """What a deck built by these benches reads: the header, the cells, the filter, and the benches' code."""
-    lines = [line for line in header_text.splitlines() if line.strip() and not line.startswith("*")]
-    return ["\n".join(lines), Path(netlist), ROOT / "cells" / "filter.spice",
+    """What a deck built by these benches reads: the header and the cells, comment lines left out (the
+    cells' first line names the bench), the filter, and the benches' code."""
+    return [spice_lines(header_text), spice_lines(Path(netlist).read_text()), ROOT / "cells" / "filter.spice",
             Path(__file__), Path(measure.__file__)]
+
+
+def spice_lines(text):
+    return "\n".join(line for line in text.splitlines() if line.strip() and not line.startswith("*"))
 
 
 # NGSPICE
@@ -327,13 +331,17 @@ def nominal_operating_point(corner, code):
 
     voltages = shared(corner, "nominal_op", [*deck_inputs(text, corner.netlist), code, corner.vddd], compute)
     path = corner.folder / "nominal_op_nodeset.spice"
-    path.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in voltages))
+    path.write_text(nodeset_text(voltages))
     return path
 
 
 def write_nodeset(raw, path):
-    path.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in node_voltages(raw)))
+    path.write_text(nodeset_text(node_voltages(raw)))
     return path
+
+
+def nodeset_text(voltages):
+    return "".join(f".nodeset v({node})={value:.9g}\n" for node, value in voltages)
 
 
 def node_voltages(raw):

@@ -457,8 +457,8 @@ takes the code found on the plain slow models at 27 C and 1.2 V, so every sample
 search as the nominal slow and slow_cold corners, about 100 s each, and then a cold operating
 point of about 40 s. A search and the samples' plain operating point are now computed once a run,
 by the first bench that needs them, and read by the others (``shared`` in the benches' common
-code, keyed on the deck's header, the netlist, the filter and the benches' code, under a lock in
-the run's folder). Each sample starts from the plain models' operating point at its corner and
+code, keyed on the deck's header and netlist with their comment lines left out, the filter and the
+benches' code, under a lock in the run's folder). Each sample starts from the plain models' operating point at its corner and
 code, which ngspice releases once the sample's own solution converges. ``signoff sim`` of the ac
 bench at slow_cold took 3 min 5 s on 8 cores with its 40 samples, 13 s a sample, and printed the
 same figures as before: 40 of 40 pass, peaks 4.0143 to 4.1423 MHz, sigma of the drift 0.772 %.

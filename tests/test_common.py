@@ -196,6 +196,15 @@ def test_a_sample_and_its_corner_share_the_search_deck(tmp_path):
         common.deck_inputs(common.nominal_text(hot.header), hot.netlist)[0]
 
 
+def test_benches_whose_cells_differ_in_comments_share_a_deck(tmp_path):
+    ac, model = tmp_path / "ac.spice", tmp_path / "model.spice"
+    ac.write_text("* The cells of bench ac\n.subckt a x\nR1 x 0 1k\n.ends\n")
+    model.write_text("* The cells of bench model\n.subckt a x\nR1 x 0 1k\n.ends\n")
+    assert common.deck_inputs(HEADER, ac)[:2] == common.deck_inputs(HEADER, model)[:2]
+    model.write_text("* The cells of bench model\n.subckt a x\nR1 x 0 2k\n.ends\n")
+    assert common.deck_inputs(HEADER, ac)[1] != common.deck_inputs(HEADER, model)[1]
+
+
 def test_next_round_reads_the_anchor_off_the_log_law():
     peaks = {code: peak_law(code) for code in (0, 15)}
     target = peak_law(9.2)
