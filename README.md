@@ -25,7 +25,8 @@ figure is simulated with its extracted netlist.
 
 The figures below are from transistors, with the gyrator drawn, extracted (capacitance only) and
 simulated in the filter, and every other block as a schematic with estimated wire loads. They come
-from run 29, `.ci/run` on a clean clone of commit 6b9b0c2 (later commits change documents only), which runs `make check` (the test command
+from run 30, `.ci/run` on a clean clone of commit ffcfade (later commits change documents only), which runs
+`make check` (the test command
 below) and with it `signoff run` on both configurations. The worst corner is named. The corners
 are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C, wcs), fast (ff, 1.32 V, -40 C, bcs) and
 slow_cold (ss, 1.08 V, -40 C, wcs). The datasheet gives min, typical and max for every row.
@@ -62,9 +63,10 @@ The project's own rows, from the same run:
 | trim drift with the code held | within 3 % | -6.29 %, missed | slow |
 | headroom at the swing peaks, codes 0000 and 1111 | at least 50 mV | -92.3 mV, missed (PMOS cascode at code 1111) | slow |
 
-All four planted faults were caught in run 29 (below). `signoff/gyrator.toml` ended SIGNOFF PASS,
+All four planted faults were caught in run 30 (below). `signoff/gyrator.toml` ended SIGNOFF PASS,
 and `signoff/almpi.toml` SIGNOFF OPEN, because the drift and headroom rows stand on the pending
-list. Run 29 took 19 min 37 s (1177 s) on 8 cores. Run 27, the same on an earlier commit, took
+list. Run 30 took 20 min 26 s (1226 s) on 8 cores, and run 29, the same on commit 6b9b0c2, took
+19 min 37 s (1177 s) and printed the same figures to the last digit. Run 27, the same on an earlier commit, took
 35 min 20 s, mostly in the 40 mismatch samples of the ac bench, and the CI of the next commit,
 where a sample ran only the held code and the model bench solved the gyrator's operating point
 once, 32 min 17 s. Since then the trim search and the samples' plain operating point are computed
@@ -203,7 +205,7 @@ These points differ from the plan and are kept in the cells and benches:
 - Every unit is folded. The NMOS pair drives PMOS cascodes whose sources sit about 0.25 V under
   vdd, and each output has an NMOS sink cascoded from vcm. A plain degenerated pair cannot pass the
   intrinsic gain of its own device (about 24 for sg13_lv nmos at L = 1 um), and the fold gives gm/go
-  of 153 to 322 on the trim bench over the four corners (run 29). The input lag
+  of 153 to 322 on the trim bench over the four corners (run 30). The input lag
   network of the first circuit is gone; a single 10 kohm rppd into each gate now lags every unit
   about 0.5 deg, which cancels the lead that the drawn trim legs' wiring adds to the gyrator's
   units.
@@ -220,7 +222,7 @@ These points differ from the plan and are kept in the cells and benches:
   bias vbpc come from the bias cell.
 - The ladder capacitors are set with the extracted gyrator in the filter, and the typical mid code
   peaks near 4.16 MHz, so that the trim's end codes sit on either side of the corner spread. The
-  fast corner holds code 0000, whose peak at 27 C lies 1.62 % under the search target (run 29). At
+  fast corner holds code 0000, whose peak at 27 C lies 1.62 % under the search target (run 30). At
   more than about 1.8 % the search would take code 0001 there, and the +3 % drift at -40 C would
   carry the held peak past 4.24 MHz (Design failures, Split trim legs on the drawn unit).
 - The trim search keeps the code whose peak at 27 C and 1.2 V is nearest 4.06 MHz. It runs the
