@@ -59,7 +59,7 @@ def test_netlist_follows_the_bench(tmp_path):
     _, text = generated(tmp_path)
     assert table_row(text, "peak_trimmed")[-1] == "gyrator extracted, rest schematic"
     assert table_row(text, "trim_step")[-1] == "schematic"
-    assert table_row(text, "bias_startup")[-1] == "schematic"
+    assert table_row(text, "bias_startup")[-1] == "gyrator extracted, rest schematic"
 
 
 def test_conditions_and_rows_off_typical(tmp_path):

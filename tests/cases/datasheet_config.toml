@@ -11,7 +11,8 @@ deck = "benches/trim.sp"
 
 [[bench]]
 name = "startup"
-deck = "benches/startup.sp"
+command = "python3 -m benches.startup"
+cell = ["bias", "gyrator"]
 
 [[spec]]
 name = "trim_drift"
