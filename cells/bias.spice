@@ -19,10 +19,18 @@ XM17 vbn vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 XM18 vbn vbn vss vss sg13_lv_nmos w=20u l=2u ng=2 as=3.8p ad=3.8p ps=23.52u pd=23.52u
 
 * START-UP
-* the weak pull-up holds start high until the core conducts and XM7 pulls it down
-XM5 vbp start core vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM6 start vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* While the core is dead, XM6 holds start high and the start-up devices charge the unit gates on vbp,
+* vbn and vbpc (about 25, 60 and 7 pF) directly. The core's own branches of 2 to 3 uA took 10 us to
+* slew them. start falls once XM7 carries XM6's current, 8 to 58 % of I_b.
+* to ground, not into the core, so the pull on vbp is not held to the core's current
+XM5 vbp start vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 20 um long, so start sits near ground at every corner and code (0.2 V at fast with code 0000 and 10 um)
+XM6 start vss vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XM7 start core vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* a follower, so vbn stops a threshold under start, and XM18 pulls an overshoot back
+XM10 vdd start vbn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cascodes on during the kick, so the folding nodes fall while vbp is still held
+XM11 vbpc start vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * COMMON-MODE REFERENCE
 * one NMOS Vgs plus about 2.1 I_b through one copy of the trimmed reference; the Vgs falls with
