@@ -50,7 +50,7 @@ gmid:
 clean:
 	rm -rf build
 
-# the power-up run at every corner, kept out of CI because each corner takes 15 to 30 minutes
+# the power-up run at every corner, kept out of CI because each corner takes about 12 minutes
 powerup: all
 	signoff run signoff/long/powerup.toml
 

@@ -130,7 +130,9 @@ The filter holds 28 identical folded units:
 Each unit is an NMOS pair with rppd degeneration and a 10 kohm rppd into each gate, folded into
 PMOS cascodes, with cascoded NMOS sinks at its outputs. Three cmfbs inside the gyrator hold nodes 1, L and 2 at vcm. The bias is a
 constant-gm cell whose reference is a copy of the trimmed degeneration, so the pairs' 2/gm follows
-the code as well as the resistors.
+the code as well as the resistors. Its lines carry the gates of every unit and cmfb slice (about
+25 pF on vbp, 60 pF on vbn and 7 pF on vbpc). At power-up, three start-up devices pull vbp and vbpc
+down and vbn up until the core conducts, and they are off once it runs.
 
 The trim code is chosen for each process corner at 27 C and 1.2 V and then held over supply and
 temperature. It is loaded on the pins with ``trim_load`` high and held with ``trim_load`` low. After
@@ -145,7 +147,7 @@ wcs), fast (ff, 1.32 V, -40 C, bcs) and slow_cold (ss, 1.08 V, -40 C, wcs). In e
 the gyrator is its extracted netlist (capacitance only) and every other block is a schematic with
 junction areas and estimated wire loads. signoff labels such a figure "schematic", because some
 cells of the bench have no layout, and the Netlist column names what was extracted. Rows whose
-benches do not hold the gyrator (trim, start-up, headroom) are schematic only.
+benches do not hold the gyrator (trim, headroom) are schematic only.
 
 .. electrical table start
 
@@ -430,9 +432,10 @@ legs leave the gyrator's units lagging by 0.3 to 0.6 deg at typical (the model b
 runs).
 
 The power-up rows (output settled within 10 us of the supplies, node common modes within 50 mV
-of vcm) are in ``signoff/long/powerup.toml`` (``make powerup``), outside CI. Run 22, ``make
-powerup`` on the circuit of this commit, met them at every corner: settling in 3.5, 6.0, 2.25 and
-8.75 us at typ, slow, fast and slow_cold, with node common modes within 17.5 mV of vcm.
+of vcm) are in ``signoff/long/powerup.toml`` (``make powerup``), outside CI. Run 34, ``signoff
+run -j 4 signoff/long/powerup.toml`` on the circuit of this commit, met them at every corner:
+settling in 2.25, 4.75, 0.25 and 2.5 us at typ, slow, fast and slow_cold, with node common modes
+within 17.5 mV of vcm.
 
 Output and third-harmonic rejection over the operating range
 ------------------------------------------------------------

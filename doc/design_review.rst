@@ -78,6 +78,11 @@ test or run that now covers it. Figures quoted here come from the runs named in 
        that current against a fixed window (5 to 80 uA), and reads 1000 us if the ramped copy
        does not reach it within 2 %.
      - ``startup`` bench, ``bias_startup`` row at both ramps and every corner
+   * - The start-up bench held the bias alone. Under the filter's unit gates it took 10.17 us at
+       slow_cold.
+     - Blocks the start-up row
+     - The bench loads the filter, and start-up devices charge vbp, vbn and vbpc.
+     - ``startup``: ``bias_startup``, ``bias_startup_held``
    * - No run puts the extracted gyrator into the filter, so the peak row can pass on
        schematics.
      - Blocks the peak row as specified

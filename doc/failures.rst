@@ -212,9 +212,8 @@ The start-up bench reads 1000 us when the held-supply copy of the bias settles o
 window, so that a core that never starts cannot pass. With the buffer gone and the currents of the
 folded design, the live bias draws 12.4 uA at slow_cold, under the old 15 uA floor, and the bench
 read 1000 us for a bias that had started in 0.15 us. The floor is now 5 uA, still far above the
-leakage of a dead core. The bench loads the bias with wire estimates only. The unit gates put
-about 25 pF on vbp and 60 pF on vbn, which the 2 to 3 uA branches of the bias take several
-microseconds to charge, and only the powerup bench sees that.
+leakage of a dead core. The bench then loaded the bias with wire estimates only, which hid the
+unit gates on its lines (Bias start-up under the filter's load).
 
 Third-harmonic rejection of the folded circuit
 ----------------------------------------------
@@ -462,3 +461,46 @@ benches' code, under a lock in the run's folder). Each sample starts from the pl
 code, which ngspice releases once the sample's own solution converges. ``signoff sim`` of the ac
 bench at slow_cold took 3 min 5 s on 8 cores with its 40 samples, 13 s a sample, and printed the
 same figures as before: 40 of 40 pass, peaks 4.0143 to 4.1423 MHz, sigma of the drift 0.772 %.
+
+Bias start-up under the filter's load
+-------------------------------------
+
+The start-up bench held the bias alone, with 60 fF on vcm and nothing on vbn, vbp or vbpc, and
+read 0.15 us at slow_cold. In almpi the bias drives the gates of 28 units and 7 cmfb slices, about
+25 pF on vbp, 60 pF on vbn and 7 pF on vbpc. The bench now runs almpi's trim latch, attenuator,
+bias and filter (the gyrator extracted) from zero with their wire loads and no carrier, and meters
+the bias on its own supply against a held copy of the bias alone. At slow_cold the bias then
+settled in 10.17 us with code 1000 and the 0.1 us ramp, and in 11.72 us from code 0000, against
+10 us (``signoff sim signoff/almpi.toml startup --corner slow_cold``, with ``--at code=0,14``).
+
+The start-up device fed the core only until the core carried the pull-up's current. The core's
+branches, about 2 uA each at slow_cold, then pulled vbp down over some 3 us and charged vbn over
+4 us more. When vbn arrived, the cascode bias fell, the folding nodes fell with it and pulled vbp
+down through the folding sources' gates, and the current overshot to 129 % before it settled.
+
+The attempts below were scratch runs of the bench's own deck with a changed bias cell, at
+slow_cold with code 1000 unless a code is named, except where a figure is marked as a sign-off
+run:
+
+- The start-up device returned to ground instead of the core, 2 um wide: 5.91 us. The core
+  started at once, but vbn still took 2 us, and its arrival kicked the current to 155 %.
+- That, plus a replica of the tail reference that switches an eight-times copy of the vbn mirror
+  onto vbn while vbn lies below the level for half of I_b: 4.97 us, and 0.7 uA more at typ.
+- That, with a follower from start onto vbn in place of the replica: 5.15 us and no standing
+  current. With a pull-down on vbpc as well, 4.76 us, and 5.57 us from code 0000.
+- The steady start then sat at 0.17 V at fast with code 0000, because the 10 um pull-up carried
+  93 % of the core's current there, and the start-up devices to ground leaked 3 % of I_b. The old
+  cell reached 0.39 V at ff, -40 C, 1.32 V with wcs passives and code 0000, where its pull-up
+  carried more than the core. A pull-up twice as long holds start within 31 mV of ground at
+  every corner, crossing and code, but ends the kick sooner, at 8 to 58 % of I_b. With it the
+  2 um device to ground gave 3.98 us at slow and 5.68 us at slow_cold from code 0000, and a 1 um
+  device 4.78 and 4.77 us, so the 1 um device was kept.
+- The kept cell has the long pull-up, a 1 um device from vbp to ground, a 1 um follower from start
+  onto vbn and a 1 um pull-down on vbpc. No device conducts once the core runs, and the pull-up
+  draws half its old current, 0.54 uA at typ.
+
+With the kept cell the bias settles in 2.91 to 4.78 us with code 1000 and in 0.88 to 4.86 us from
+codes 0000, 0111 and 1110 over the four corners, and before the end of the 100 us ramp (``signoff
+sim signoff/almpi.toml startup --corner typ,slow,fast,slow_cold``). The hot corner is now the
+slowest. There the kick ends at a tenth of I_b, and the core's loop takes vbp the rest of the way
+at its own current.

@@ -74,18 +74,20 @@ once a run and shared (Design failures, CI time); the figures are the same to th
 
 The power-up rows (output settled within 10 us of the supplies, node common modes within 50 mV
 of vcm) are in `signoff/long/powerup.toml`, run by `make powerup` and not by CI, because one corner
-takes 15 to 30 minutes with the extracted gyrator. Run 22, `make powerup` on the circuit of this
+takes about 12 minutes with the extracted gyrator. Run 34, `signoff run -j 4
+signoff/long/powerup.toml` (the command of `make powerup` on four cores) on the circuit of this
 commit, met them at every corner:
 
 | corner | settling after the supplies | node 1, L, 2 common mode against vcm |
 |---|---|---|
-| typ | 3.5 us | -3.7, +1.3, +0.3 mV |
-| slow | 6.0 us | -0.2, -6.1, -4.8 mV |
-| fast | 2.25 us | -17.5, -4.7, -7.3 mV |
-| slow_cold | 8.75 us | +17.3, +13.5, +14.0 mV |
+| typ | 2.25 us | -3.7, +1.3, +0.3 mV |
+| slow | 4.75 us | -0.2, -6.2, -4.8 mV |
+| fast | 0.25 us | -17.5, -4.7, -7.3 mV |
+| slow_cold | 2.5 us | +17.4, +13.5, +14.1 mV |
 
-slow_cold settles 1.25 us inside the limit, because the unit gates put about 25 pF on vbp and
-60 pF on vbn, which the bias branches take several microseconds to charge.
+The bias start-up sets most of these times. The bias lines carry the gates of every unit and cmfb
+slice, about 25 pF on vbp, 60 pF on vbn and 7 pF on vbpc, and three start-up devices charge them
+until the core conducts (Design failures, Bias start-up under the filter's load).
 
 ### Crossed corners
 
@@ -95,7 +97,8 @@ and 125 C with bcs passives (fast_hot_low), ff at 1.32 V and -40 C with wcs pass
 at 1.08 V and 125 C with bcs passives (slow_bcs), ss at 1.32 V and 125 C (slow_hot_high), and
 -40 C at 1.32 V for ss and tt with bcs and with wcs passives (cold_high_ss_bcs and so on). Run 26
 is `signoff run -j 6 signoff/long/crossed.toml`, the command of `make crossed` on six cores, on
-the circuit of this commit. It ended SIGNOFF OPEN with these misses, each on the pending list:
+the circuit of commit 4e97b65, before the start-up devices went into the bias. Those devices are
+off once the core runs. Run 26 ended SIGNOFF OPEN with these misses, each on the pending list:
 
 | row | worst figure | where |
 |---|---|---|
@@ -106,8 +109,11 @@ the circuit of this commit. It ended SIGNOFF OPEN with these misses, each on the
 
 Every other row held at every crossing: the peak after trim from 3.833 to 4.231 MHz, the untrimmed
 loss at most -0.07 dB, 35.45 dB at 12 MHz, THD -42.17 dBc at worst, common-mode margins of 47.98 deg
-(node L at cold_high_ss_bcs) and more, start-up within 0.13 us, and the output settled within
-0.071 %. The datasheet gives the output and rejection at every corner and crossing.
+(node L at cold_high_ss_bcs) and more, and the output settled within 0.071 %. The datasheet gives
+the output and rejection at every corner and crossing. Run 35, `signoff sim
+signoff/long/crossed.toml startup` at every crossing on the circuit of this commit, gave the bias
+start-up under the filter's load within 5.42 us (fast_hot_low, code 0000) from codes 0000, 1000
+and 1111 and both ramps.
 
 ### Third harmonic
 
@@ -159,7 +165,7 @@ the two configurations side by side. Other targets:
 | `make picture` | draws `doc/gyrator_layout.png` from that GDS |
 | `make logic` | the trim latch's self-checking testbench and reset test in Icarus |
 | `make flow` | trim_latch through the stock OpenROAD flow in `build/flow`, with slack at slow and fast |
-| `make powerup` | the power-up rows at every corner (15 to 30 minutes a corner) |
+| `make powerup` | the power-up rows at every corner (about 12 minutes a corner) |
 | `make crossed` | the whole circuit's benches and the trim, start-up and headroom benches at the crossed corners (`signoff/long/crossed.toml`) |
 | `make attribution` | the model's third-harmonic share of each unit group at fast, slow_cold and ss, -40 C, 1.32 V, beside the square bench's rejection |
 | `make curves` | the datasheet's response and peak-against-code records at every corner, from transistors |
@@ -193,7 +199,7 @@ item into a failing one.
 | `rtl/`, `logic/` | trim_latch in SystemVerilog, its synthesis to sg13g2 cells as a SPICE netlist in `build/`, its testbench and reset test, its SDC, and the OpenROAD flow script (`logic/flow.sh`, settings in `logic/flow/`) |
 | `design/` | the pi network and its integrated form (`pi.py`), and the gm/ID tables with their generator |
 | `model/` | the model of errors and noise: the ladder from measured block admittances, its time model, and the records |
-| `benches/` | testbenches: `ac`, `square`, `cmloop`, `curves` and `powerup` run the whole filter or circuit, `model` the block runs and the model, `headroom` one unit at the swing peaks, `logic` and `flow` the trim latch, `trim` and `startup` are plain decks |
+| `benches/` | testbenches: `ac`, `square`, `cmloop`, `curves` and `powerup` run the whole filter or circuit, `model` the block runs and the model, `headroom` one unit at the swing peaks, `logic` and `flow` the trim latch, `startup` the bias from zero under the filter's load, and `trim` is a plain deck |
 | `signoff/` | the sign-off configurations (`almpi.toml` for every row, `gyrator.toml` for the drawn gyrator, `long/` for the power-up rows and the curves), their copies of the locked limits, and the open rows |
 | `doc/` | the datasheet, the model notes, the design review table, the notes on design failures, the records and the pictures |
 | `tests/` | pytest cases for the pi network, the model, the measurement code, the benches' helpers, the datasheet scripts and the trim latch netlist; planted faults in `tests/faults/` |
