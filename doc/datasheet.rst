@@ -426,15 +426,17 @@ In run 30 every row of the specification is met, the stretch rows included. The 
 rejection reads 35.28 dB at fast, its worst corner, and 42.13 to 50.84 dB elsewhere. Of the
 project's own rows, the drift with the code held (-6.29 % at slow) and the headroom (-92.3 mV at
 slow, 41.9 mV at slow_cold) are missed. Each stands with its reason and its attempts in
-``signoff/pending``. The untrimmed loss is negative at every corner: the peak stands 0.11 to
-0.30 dB above the prototype's, because the gate resistors that cancel the lead of the drawn trim
-legs leave the gyrator's units lagging by 0.3 to 0.6 deg at typical (the model bench's block
-runs).
+``signoff/pending``. The common-mode loop margins are taken at code 1000 at every corner, not at
+the held code. The margins move with the code by several degrees. The untrimmed loss is negative
+at every corner: the peak stands 0.11 to 0.30 dB above the prototype's, because the gate resistors
+that cancel the lead of the drawn trim legs leave the gyrator's units lagging by 0.3 to 0.6 deg at
+typical (the model bench's block runs).
 
-The power-up rows (output settled within 10 us of the supplies, node common modes within 50 mV
-of vcm) are in ``signoff/long/powerup.toml`` (``make powerup``), outside CI. Run 34, ``signoff
-run -j 4 signoff/long/powerup.toml`` on the circuit of this commit, met them at every corner:
-settling in 2.25, 4.75, 0.25 and 2.5 us at typ, slow, fast and slow_cold, with node common modes
+The power-up rows (the output settled to within 5 % of its final amplitude, after a 5 us supply
+ramp, with code 1000 loaded, within 10 us of the supplies, and node common modes within 50 mV of
+vcm) are in ``signoff/long/powerup.toml`` (``make powerup``), outside CI. Run 34, ``signoff
+run -j 4 signoff/long/powerup.toml`` on the circuit of this commit, met them at every corner, with
+settling in 2.25, 4.75, 0.25 and 2.5 us at typ, slow, fast and slow_cold and node common modes
 within 17.5 mV of vcm.
 
 Output and third-harmonic rejection over the operating range

@@ -43,7 +43,7 @@ slow_cold (ss, 1.08 V, -40 C, wcs). The datasheet gives min, typical and max for
 | largest trim step | under 3 % | 2.932 % | slow_cold |
 | output fundamental, differential peak | 142.5 to 157.5 mV | 150.00 mV | typ |
 | third-harmonic rejection, square carrier in | at least 34 dB | 35.28 dB (42.13, 43.14 and 50.84 dB at slow_cold, typ and slow) | fast |
-| common-mode loop phase margin, nodes 1, L, 2 | at least 45 deg | 53.5, 51.2, 74.3 deg | fast |
+| common-mode loop phase margin, nodes 1, L, 2 | at least 45 deg | 53.5, 51.2, 74.3 deg, taken at code 1000 at every corner, not at the held code (the margins move with the code by several degrees) | fast |
 | bias start-up after vdda settles (0.1 and 100 us ramps) | at most 10 us | 0.150 us | slow_cold |
 | attenuation at 8 MHz (stretch) | at least 24 dB | 24.14 dB | fast |
 | gyrator peak after trim, extracted (own configuration, DRC 0, LVS matched) | 3.76 to 4.24 MHz | 3.828 MHz (4.081 to 4.108 MHz elsewhere), SIGNOFF PASS | slow |
@@ -72,13 +72,14 @@ where a sample ran only the held code and the model bench solved the gyrator's o
 once, 32 min 17 s. Since then the trim search and the samples' plain operating point are computed
 once a run and shared (Design failures, CI time); the figures are the same to the last digit.
 
-The power-up rows (output settled within 10 us of the supplies, node common modes within 50 mV
-of vcm) are in `signoff/long/powerup.toml`, run by `make powerup` and not by CI, because one corner
+The power-up rows (the output settled to within 5 % of its final amplitude, after a 5 us supply
+ramp, with code 1000 loaded, within 10 us of the supplies, and node common modes within 50 mV of
+vcm) are in `signoff/long/powerup.toml`, run by `make powerup` and not by CI, because one corner
 takes about 12 minutes with the extracted gyrator. Run 34, `signoff run -j 4
 signoff/long/powerup.toml` (the command of `make powerup` on four cores) on the circuit of this
 commit, met them at every corner:
 
-| corner | settling after the supplies | node 1, L, 2 common mode against vcm |
+| corner | output within 5 % of its final amplitude, after the supplies | node 1, L, 2 common mode against vcm |
 |---|---|---|
 | typ | 2.25 us | -3.7, +1.3, +0.3 mV |
 | slow | 4.75 us | -0.2, -6.2, -4.8 mV |
@@ -109,8 +110,9 @@ off once the core runs. Run 26 ended SIGNOFF OPEN with these misses, each on the
 
 Every other row held at every crossing: the peak after trim from 3.833 to 4.231 MHz, the untrimmed
 loss at most -0.07 dB, 35.45 dB at 12 MHz, THD -42.17 dBc at worst, common-mode margins of 47.98 deg
-(node L at cold_high_ss_bcs) and more, and the output settled within 0.071 %. The datasheet gives
-the output and rejection at every corner and crossing. Run 35, `signoff sim
+(node L at cold_high_ss_bcs) and more, taken at code 1000 at every corner, not at the held code
+(the margins move with the code by several degrees), and the output settled within 0.071 %. The
+datasheet gives the output and rejection at every corner and crossing. Run 35, `signoff sim
 signoff/long/crossed.toml startup` at every crossing on the circuit of this commit, gave the bias
 start-up under the filter's load within 5.42 us (fast_hot_low, code 0000) from codes 0000, 1000
 and 1111 and both ramps.
