@@ -10,7 +10,7 @@ BAND = 0.02
 # twice the start-up limit, so a late excursion out of the band is seen
 WINDOW_US = 20
 POINTS = 2000
-# a live bias alone draws 12 to 29 uA over the corners and crossings, a dead core only leakage
+# a live bias alone draws 9 to 31 uA over the corners, crossings and codes, a dead core only leakage
 LIVE_UA = (5, 80)
 NOT_STARTED_US = 1000.0
 RESULTS = "startup.txt"

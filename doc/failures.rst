@@ -504,3 +504,10 @@ codes 0000, 0111 and 1110 over the four corners, and before the end of the 100 u
 sim signoff/almpi.toml startup --corner typ,slow,fast,slow_cold``). The hot corner is now the
 slowest. There the kick ends at a tenth of I_b, and the core's loop takes vbp the rest of the way
 at its own current.
+
+In CI (run 36) the settled figures moved little against run 30. The headroom at slow went from
+-92.3 to -92.7 mV, the end room at fast from 1.62 to 1.60 %, the drift at slow from -6.29 to
+-6.27 % and the power from 0.787 to 0.786 mW. The pull-up draws half its old current, and the
+devices from vbp and vbpc to ground leak 2 to 3 nA at 125 C (an operating point of the bias alone
+at slow). The sigma of the mismatch samples' peaks went from 0.77 to 0.78 % with the nominal peaks
+unchanged, so that change lies in the samples' draws.

@@ -25,9 +25,9 @@ figure is simulated with its extracted netlist.
 
 The figures below are from transistors, with the gyrator drawn, extracted (capacitance only) and
 simulated in the filter, and every other block as a schematic with estimated wire loads. They come
-from run 30, `.ci/run` on a clean clone of commit ffcfade (later commits change documents only), which runs
-`make check` (the test command
-below) and with it `signoff run` on both configurations. The worst corner is named. The corners
+from run 36, `.ci/run` on a clean clone of commit 9f9b5ea (later commits change documents and one
+comment only), which runs `make check` (the test command below) and with it `signoff run` on both
+configurations. The worst corner is named. The corners
 are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C, wcs), fast (ff, 1.32 V, -40 C, bcs) and
 slow_cold (ss, 1.08 V, -40 C, wcs). The datasheet gives min, typical and max for every row.
 
@@ -37,14 +37,14 @@ slow_cold (ss, 1.08 V, -40 C, wcs). The datasheet gives min, typical and max for
 | untrimmed insertion loss at the peak | at most 2.0 dB | -0.11 dB (the peak stands 0.11 to 0.30 dB above the prototype's) | slow |
 | attenuation at 12 MHz against the peak, after trim | at least 34 dB | 36.10 dB | fast |
 | THD with the square carrier, after trim | at most -33 dBc | -44.75 dBc (stretch -40 dBc met) | fast |
-| mismatch yield at slow_cold, 40 samples holding the slow code | at least 0.95 | 1.00 (40 of 40, peaks 4.014 to 4.142 MHz, sigma of the peak 0.77 %) | slow_cold |
-| power from vdda, buffers excluded | at most 0.8 mW | 0.787 mW | typ |
-| trim range, code 0000 and 1111 against nominal gm | at most -20 %, at least +20 % | -20.80 %, +20.36 % | slow |
+| mismatch yield at slow_cold, 40 samples holding the slow code | at least 0.95 | 1.00 (40 of 40, peaks 4.011 to 4.147 MHz, sigma of the peak 0.78 %) | slow_cold |
+| power from vdda, buffers excluded | at most 0.8 mW | 0.786 mW | typ |
+| trim range, code 0000 and 1111 against nominal gm | at most -20 %, at least +20 % | -20.78 %, +20.35 % | slow |
 | largest trim step | under 3 % | 2.932 % | slow_cold |
 | output fundamental, differential peak | 142.5 to 157.5 mV | 150.00 mV | typ |
-| third-harmonic rejection, square carrier in | at least 34 dB | 35.28 dB (42.13, 43.14 and 50.84 dB at slow_cold, typ and slow) | fast |
+| third-harmonic rejection, square carrier in | at least 34 dB | 35.28 dB (42.13, 43.14 and 50.80 dB at slow_cold, typ and slow) | fast |
 | common-mode loop phase margin, nodes 1, L, 2 | at least 45 deg | 53.5, 51.2, 74.3 deg, taken at code 1000 at every corner, not at the held code (the margins move with the code by several degrees) | fast |
-| bias start-up after vdda settles (0.1 and 100 us ramps) | at most 10 us | 0.150 us | slow_cold |
+| bias start-up after vdda settles (0.1 and 100 us ramps), code 1000, under the filter's load | at most 10 us | 4.78 us (2.91 to 3.74 us at the other corners, 0 us after the 100 us ramp) | slow |
 | attenuation at 8 MHz (stretch) | at least 24 dB | 24.14 dB | fast |
 | gyrator peak after trim, extracted (own configuration, DRC 0, LVS matched) | 3.76 to 4.24 MHz | 3.828 MHz (4.081 to 4.108 MHz elsewhere), SIGNOFF PASS | slow |
 | model peak against the transistors, same corner and code | within 2 % | +0.30 % (-0.27 to +0.09 % elsewhere) | fast |
@@ -57,16 +57,19 @@ The project's own rows, from the same run:
 |---|---|---|---|
 | unit gm/go (printed, `trim.gm_go`) | budget 100 | 153 | slow |
 | the model's loss at the held code (`model.loss_db`) | at most 2.0 dB | 0.41 dB | fast |
-| vcm held (ac against the bias alone, square) | within 10 mV | 0.50 mV, 0.79 mV | fast, fast |
+| vcm held (ac against the bias alone, square) | within 10 mV | 0.49 mV, 0.79 mV | fast, fast |
 | output envelope over the square bench's window (`square.settle_pct`) | at most 0.2 % | 0.018 % | slow_cold |
-| trim end room | at least 1.5 % | 1.62 % (3.02 % at slow and slow_cold) | fast |
-| trim drift with the code held | within 3 % | -6.29 %, missed | slow |
-| headroom at the swing peaks, codes 0000 and 1111 | at least 50 mV | -92.3 mV, missed (PMOS cascode at code 1111) | slow |
+| trim end room | at least 1.5 % | 1.60 % (3.02 % at slow and slow_cold) | fast |
+| trim drift with the code held | within 3 % | -6.27 %, missed | slow |
+| headroom at the swing peaks, codes 0000 and 1111 | at least 50 mV | -92.7 mV, missed (PMOS cascode at code 1111) | slow |
+| bias start-up from codes 0000, 0111 and 1110, each at every corner (`bias_startup_held`) | at most 10 us | 4.86 us (code 0000) | slow |
 
-All four planted faults were caught in run 30 (below). `signoff/gyrator.toml` ended SIGNOFF PASS,
+All four planted faults were caught in run 36 (below). `signoff/gyrator.toml` ended SIGNOFF PASS,
 and `signoff/almpi.toml` SIGNOFF OPEN, because the drift and headroom rows stand on the pending
-list. Run 30 took 20 min 26 s (1226 s) on 8 cores, and run 29, the same on commit 6b9b0c2, took
-19 min 37 s (1177 s) and printed the same figures to the last digit. Run 27, the same on an earlier commit, took
+list. Run 36 took 11 min 55 s (715 s) on 8 cores with the 32 start-up runs of the loaded bias.
+Run 30, the same on commit ffcfade before the start-up change, took 20 min 26 s (1226 s), and
+run 29, on commit 6b9b0c2, 19 min 37 s (1177 s) with the same figures to the last digit. Run 27,
+the same on an earlier commit, took
 35 min 20 s, mostly in the 40 mismatch samples of the ac bench, and the CI of the next commit,
 where a sample ran only the held code and the model bench solved the gyrator's operating point
 once, 32 min 17 s. Since then the trim search and the samples' plain operating point are computed
@@ -213,7 +216,7 @@ These points differ from the plan and are kept in the cells and benches:
 - Every unit is folded. The NMOS pair drives PMOS cascodes whose sources sit about 0.25 V under
   vdd, and each output has an NMOS sink cascoded from vcm. A plain degenerated pair cannot pass the
   intrinsic gain of its own device (about 24 for sg13_lv nmos at L = 1 um), and the fold gives gm/go
-  of 153 to 322 on the trim bench over the four corners (run 30). The input lag
+  of 153 to 322 on the trim bench over the four corners (run 36). The input lag
   network of the first circuit is gone; a single 10 kohm rppd into each gate now lags every unit
   about 0.5 deg, which cancels the lead that the drawn trim legs' wiring adds to the gyrator's
   units.
@@ -230,7 +233,7 @@ These points differ from the plan and are kept in the cells and benches:
   bias vbpc come from the bias cell.
 - The ladder capacitors are set with the extracted gyrator in the filter, and the typical mid code
   peaks near 4.16 MHz, so that the trim's end codes sit on either side of the corner spread. The
-  fast corner holds code 0000, whose peak at 27 C lies 1.62 % under the search target (run 30). At
+  fast corner holds code 0000, whose peak at 27 C lies 1.60 % under the search target (run 36). At
   more than about 1.8 % the search would take code 0001 there, and the +3 % drift at -40 C would
   carry the held peak past 4.24 MHz (Design failures, Split trim legs on the drawn unit).
 - The trim search keeps the code whose peak at 27 C and 1.2 V is nearest 4.06 MHz. It runs the
