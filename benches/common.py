@@ -1,6 +1,3 @@
-import fcntl
-import hashlib
-import json
 import math
 import os
 import re
@@ -20,7 +17,7 @@ SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
 SOURCE_OHMS = 150  # output resistance of each carrier buffer
 # KLU solves the extracted gyrator in about two thirds of the time. It breaks .noise, so it stays
-# out of the shared circuit and goes only into decks that run op, ac and tran.
+# out of ac_circuit and goes only into decks that run op, ac and tran.
 KLU = ".option klu\n"
 # 10 GOhm shunts on every node hold the open middle pieces of the trim legs and let the operating point
 # converge at every corner with mismatch; benches/trim.sp, a plain deck, writes the same line
@@ -79,57 +76,14 @@ def nominal_text(header):
     return re.sub(r"(?m)^(\.options?\b.*?)\s+seed=\S+", r"\1", text)
 
 
-# WORK SHARED WITHIN ONE RUN
-
-def run_folder(corner):
-    """The folder of the signoff run that holds the corner's folder (signoff marks it with a .signoff
-    file and empties it at the start of each run), or the corner's own folder outside such a run."""
-    for folder in corner.folder.parents:
-        if (folder / ".signoff").is_file():
-            return folder
-    return corner.folder
-
-
-def shared(corner, kind, inputs, compute):
-    """compute() once for every corner, bench and mismatch sample of one run that has the same inputs.
-
-    The inputs are the texts and files that decide the result, so a key holds only for equal decks.
-    The first run to ask takes a lock, computes in its own folder and leaves a record; the others wait
-    on the lock and read the record. A run that stops while it holds the lock releases it and leaves no
-    record, so the next one computes. Each run writes KIND.from, naming the folder that computed.
-    """
-    digest = hashlib.sha256()
-    for part in inputs:
-        digest.update(part.read_bytes() if isinstance(part, Path) else str(part).encode())
-        digest.update(b"\0")
-    key = f"{kind}_{digest.hexdigest()[:20]}"
-    store = run_folder(corner) / "shared"
-    store.mkdir(exist_ok=True)
-    record = store / f"{key}.json"
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not record.exists():
-            value = compute()
-            written = record.with_suffix(".part")
-            written.write_text(json.dumps({"folder": str(corner.folder), "value": value}))
-            written.replace(record)
-    data = json.loads(record.read_text())
-    (corner.folder / f"{kind}.from").write_text(f"{key} computed in {data['folder']}\n")
-    return data["value"]
-
-
-def deck_inputs(header_text, netlist):
-    """What a deck built by these benches reads: the header and the cells, comment lines left out (the
-    cells' first line names the bench), the filter, and the benches' code."""
-    return [spice_lines(header_text), spice_lines(Path(netlist).read_text()), ROOT / "cells" / "filter.spice",
-            Path(__file__), Path(measure.__file__)]
-
-
-def spice_lines(text):
-    return "\n".join(line for line in text.splitlines() if line.strip() and not line.startswith("*"))
-
-
 # NGSPICE
+
+def deck_start(title, corner, *cells):
+    """A transient deck's title line and includes: the corner's models and cells, the filter and any
+    further cells of the top level, with the shunt and KLU options."""
+    files = [corner.header, corner.netlist, ROOT / "cells" / "filter.spice", *(ROOT / "cells" / f"{cell}.spice" for cell in cells)]
+    return f"* {title}\n" + "".join(f'.include "{path}"\n' for path in files) + RSHUNT + KLU
+
 
 def run(deck, folder, name):
     """Run one ngspice deck and return its log. Any error line or a non-zero exit stops the bench."""
@@ -316,25 +270,6 @@ def operating_point(circuit, folder, code, vddd, name):
     return write_nodeset(Path(folder) / f"{name}.raw", Path(folder) / f"{name}_nodeset.spice")
 
 
-def nominal_operating_point(corner, code):
-    """A .nodeset file for a mismatch sample to start from: the node voltages of the plain models at the
-    sample's corner and code, which every sample of the run shares. The nodeset is released once the
-    sample's own solution converges, so each sample still runs from its own operating point."""
-    text = nominal_text(corner.header)
-
-    def compute():
-        header = corner.folder / "nominal_header.spice"
-        header.write_text(text)
-        circuit = ac_circuit(header, corner.netlist, "{vdd}", "{vddd}")
-        operating_point(circuit, corner.folder, code, corner.vddd, "nominal_op")
-        return node_voltages(corner.folder / "nominal_op.raw")
-
-    voltages = shared(corner, "nominal_op", [*deck_inputs(text, corner.netlist), code, corner.vddd], compute)
-    path = corner.folder / "nominal_op_nodeset.spice"
-    path.write_text(nodeset_text(voltages))
-    return path
-
-
 def write_nodeset(raw, path):
     path.write_text(nodeset_text(node_voltages(raw)))
     return path
@@ -410,15 +345,8 @@ def next_round(peaks, target):
 
 def search_code(corner):
     """The code whose peak is nearest the search target at the corner's process, 27 C and 1.2 V, on the
-    plain models, with the peaks that were run.
-
-    Corners of one process and passives, every bench and every mismatch sample share the search's deck,
-    so one run computes it once for them all.
-    """
-    header = search_header(corner)
-    code, peaks = shared(corner, "search", deck_inputs(header.read_text(), corner.netlist),
-                         lambda: run_search(corner, header))
-    return code, {int(searched): frequency for searched, frequency in peaks.items()}
+    plain models, with the peaks that were run."""
+    return run_search(corner, search_header(corner))
 
 
 def run_search(corner, header):

@@ -70,12 +70,7 @@ def transient(corner, filter_path, reference):
     bits = common.code_bits(CODE)
     pins = "\n".join(f"E{bit} code{bit}_src 0 vddd 0 {level}\nR{bit} code{bit}_src code{bit} 1k"
                      for bit, level in enumerate(bits))
-    return f"""* almpi power-up
-.include "{corner.header}"
-.include "{corner.netlist}"
-.include "{common.ROOT}/cells/filter.spice"
-.include "{common.ROOT}/cells/almpi.spice"
-{common.RSHUNT}{common.KLU}
+    return common.deck_start("almpi power-up", corner, "almpi") + f"""
 * SUPPLIES
 VA vdda 0 pwl(0 0 {RAMP:.6g} {{vdd}})
 VD vddd 0 pwl(0 0 {RAMP:.6g} {{vddd}})

@@ -13,12 +13,7 @@ def transient(corner, code):
     bits = common.code_bits(code)
     pins = "\n".join(f"V{bit} code{bit}_pin 0 {{vddd*{level}}}\nR{bit} code{bit}_pin code{bit} 1k" for bit, level in enumerate(bits))
     stop = SETTLE + PERIODS * PERIOD
-    return f"""* almpi with the square carrier
-.include "{corner.header}"
-.include "{corner.netlist}"
-.include "{common.ROOT}/cells/filter.spice"
-.include "{common.ROOT}/cells/almpi.spice"
-{common.RSHUNT}{common.KLU}
+    return common.deck_start("almpi with the square carrier", corner, "almpi") + f"""
 * SUPPLIES
 VA vdda 0 {{vdd}}
 VD vddd 0 {{vddd}}

@@ -1,9 +1,11 @@
 import math
 import os
+import re
 
 import numpy as np
 
 from benches import common, measure
+from benches.headroom import subcircuit
 
 RESET_CODE = 8
 BAND = 0.02
@@ -40,6 +42,15 @@ def settle_after(time, current, final, ramp_end, band=BAND):
 
 # DECK
 
+def top_wire_loads():
+    """The wire loads of almpi's top level, on the nets that this deck gives the same names."""
+    _, body = subcircuit((common.ROOT / "cells/almpi.spice").read_text(), "almpi")
+    loads = [re.sub(r"\bvss\b", "0", line.strip()) for line in body if line.strip().upper().startswith("XW")]
+    if not loads:
+        raise SystemExit("almpi's top level has no wire loads")
+    return "\n".join(loads)
+
+
 def transient(corner, ramp_us, code):
     """almpi's trim latch, attenuator, bias and filter from zero with both supplies ramped and no
     carrier. The bias has its own meter, and a held copy of the bias alone gives the live point,
@@ -49,11 +60,7 @@ def transient(corner, ramp_us, code):
     bits = common.code_bits(code)
     pins = "\n".join(f"R{bit} {'vddd' if level else '0'} code{bit} 1k" for bit, level in enumerate(bits))
     live = " ".join("vlive_d" if level else "0" for level in bits)
-    return f"""* almpi bias start-up under the filter
-.include "{corner.header}"
-.include "{corner.netlist}"
-.include "{common.ROOT}/cells/filter.spice"
-{common.RSHUNT}{common.KLU}
+    return common.deck_start("almpi bias start-up under the filter", corner) + f"""
 * SUPPLIES
 VA vdda 0 pwl(0 0 {ramp:.6g} {{vdd}})
 VD vddd 0 pwl(0 0 {ramp:.6g} {{vddd}})
@@ -79,12 +86,7 @@ XB vbn vbp vbpc vcm t0 t1 t2 t3 vdda_bias 0 bias
 XF xp xn outp outn vcm vbn vbp vbpc t0 t1 t2 t3 vdda 0 filter
 
 * TOP-LEVEL WIRE LOADS
-XW1 xp 0 cparasitic c=10f
-XW2 xn 0 cparasitic c=10f
-XW3 vcm 0 cparasitic c=60f
-XW4 vbn 0 cparasitic c=60f
-XW5 vbp 0 cparasitic c=60f
-XW6 vbpc 0 cparasitic c=60f
+{top_wire_loads()}
 
 * COIL-DRIVER INPUT
 XLP outp 0 cap_cmim w=25.8u l=25.8u

@@ -113,3 +113,9 @@ def test_deck_holds_the_code_on_the_pins_and_the_live_copy():
     assert "XL vbn_live vbp_live vbpc_live vcm_live 0 vlive_d vlive_d 0 vlive 0 bias" in deck
     with pytest.raises(ValueError):
         startup.transient(Corner(), 0.1, 16)
+
+
+def test_deck_takes_the_top_level_wire_loads():
+    loads = startup.top_wire_loads().splitlines()
+    assert len(loads) == 6 and all(line.split()[2] == "0" for line in loads)
+    assert {line.split()[1] for line in loads} == {"xp", "xn", "vcm", "vbn", "vbp", "vbpc"}

@@ -248,12 +248,11 @@ These points differ from the plan and are kept in the cells and benches:
   and slow, and of cmloop and square at typ, printed the same figures as before to the last digit.
   Those decks and the square carrier's transient use KLU, which is kept out of any deck that runs
   `.noise`. The trim search runs each round in one ngspice session, and takes the next anchor's
-  operating point in the run that found it. A mismatch sample of the ac bench runs the held code
-  alone, from its own operating point, because only its `pass` is judged. The search, which
-  depends only on the process's plain models at 27 C and 1.2 V, and the samples' plain operating
-  point are computed once a run by the first bench that needs them and read by the others, keyed
-  on all that their decks read; each sample starts from that operating point and converges to its
-  own.
+  operating point in the run that found it. Every bench runs its own search. A mismatch sample of
+  the ac bench runs the held code alone, from its own cold operating point, because only its `pass`
+  is judged. It runs no search and holds the code that `signoff/almpi.toml` declares on the bench's
+  command line (`--sample-code slow_cold=14`), and the nominal slow_cold run stops the bench if its
+  own search finds another code.
 - The square bench solves its operating point with the trim latch open on the held code, so the
   bias starts there. A code loaded later takes microseconds to charge the unit gates on vbp and
   vbn, and the envelope then still moved by 1.6 % over the FFT window.
