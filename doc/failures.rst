@@ -454,13 +454,20 @@ its three AC runs, with the same figures at fast.
 That commit's CI still took 32 min 17 s (1937 s), again over 30 minutes. A mismatch sample
 takes the code found on the plain slow models at 27 C and 1.2 V, so every sample ran the same
 search as the nominal slow and slow_cold corners, about 100 s each, and then a cold operating
-point of about 40 s. A search and the samples' plain operating point are now computed once a run,
-by the first bench that needs them, and read by the others (``shared`` in the benches' common
-code, keyed on the deck's header and netlist with their comment lines left out, the filter and the
-benches' code, under a lock in the run's folder). Each sample starts from the plain models' operating point at its corner and
-code, which ngspice releases once the sample's own solution converges. ``signoff sim`` of the ac
-bench at slow_cold took 3 min 5 s on 8 cores with its 40 samples, 13 s a sample, and printed the
-same figures as before: 40 of 40 pass, peaks 4.0143 to 4.1423 MHz, sigma of the drift 0.772 %.
+point of about 40 s. A search and the samples' plain operating point were then computed once a
+run, by the first bench that needed them, and read by the others from a store under a lock in the
+run's folder. ``signoff sim`` of the ac bench at slow_cold took 3 min 5 s on 8 cores with its 40
+samples, 13 s a sample, and printed the same figures as before: 40 of 40 pass, peaks 4.0143 to
+4.1423 MHz, sigma of the drift 0.772 %.
+
+The store broke the rule that every bench computes what it prints, because a figure then rested
+on a file that another bench had written. It is gone. Every bench runs its own search. A mismatch
+sample holds the code that ``signoff/almpi.toml`` declares on the ac bench's command line
+(``--sample-code slow_cold=14``), runs no search and solves its own cold operating point, and the
+nominal slow_cold run stops the bench if its own search finds another code. Two samples at
+slow_cold took 12 to 13 s each and gave 4.04144 and 4.07966 MHz (``signoff sim
+signoff/almpi.toml ac --corner slow_cold --samples 2``), so the 40 samples cost what they cost
+with the store.
 
 Bias start-up under the filter's load
 -------------------------------------

@@ -25,8 +25,7 @@ figure is simulated with its extracted netlist.
 
 The figures below are from transistors, with the gyrator drawn, extracted (capacitance only) and
 simulated in the filter, and every other block as a schematic with estimated wire loads. They come
-from run 36, `.ci/run` on a clean clone of commit 9f9b5ea (later commits change documents and one
-comment only), which runs `make check` (the test command below) and with it `signoff run` on both
+from run 37, `.ci/run` on a clean clone of commit 6628fe5 (later commits change documents only), which runs `make check` (the test command below) and with it `signoff run` on both
 configurations. The worst corner is named. The corners
 are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 125 C, wcs), fast (ff, 1.32 V, -40 C, bcs) and
 slow_cold (ss, 1.08 V, -40 C, wcs). The datasheet gives min, typical and max for every row.
@@ -64,16 +63,17 @@ The project's own rows, from the same run:
 | headroom at the swing peaks, codes 0000 and 1111 | at least 50 mV | -92.7 mV, missed (PMOS cascode at code 1111) | slow |
 | bias start-up from codes 0000, 0111 and 1110, each at every corner (`bias_startup_held`) | at most 10 us | 4.86 us (code 0000) | slow |
 
-All four planted faults were caught in run 36 (below). `signoff/gyrator.toml` ended SIGNOFF PASS,
+All four planted faults were caught in run 37 (below). `signoff/gyrator.toml` ended SIGNOFF PASS,
 and `signoff/almpi.toml` SIGNOFF OPEN, because the drift and headroom rows stand on the pending
-list. Run 36 took 11 min 55 s (715 s) on 8 cores with the 32 start-up runs of the loaded bias.
+list. Run 37 took 13 min 38 s (818 s) on 8 cores, with the 32 start-up runs of the loaded bias and
+no results shared between benches, and printed the same figures as run 36 (715 s, commit 9f9b5ea,
+with the store that served one search to several benches).
 Run 30, the same on commit ffcfade before the start-up change, took 20 min 26 s (1226 s), and
 run 29, on commit 6b9b0c2, 19 min 37 s (1177 s) with the same figures to the last digit. Run 27,
 the same on an earlier commit, took
 35 min 20 s, mostly in the 40 mismatch samples of the ac bench, and the CI of the next commit,
 where a sample ran only the held code and the model bench solved the gyrator's operating point
-once, 32 min 17 s. Since then the trim search and the samples' plain operating point are computed
-once a run and shared (Design failures, CI time); the figures are the same to the last digit.
+once, 32 min 17 s (Design failures, CI time).
 
 The power-up rows (the output settled to within 5 % of its final amplitude, after a 5 us supply
 ramp, with code 1000 loaded, within 10 us of the supplies, and node common modes within 50 mV of
@@ -216,7 +216,7 @@ These points differ from the plan and are kept in the cells and benches:
 - Every unit is folded. The NMOS pair drives PMOS cascodes whose sources sit about 0.25 V under
   vdd, and each output has an NMOS sink cascoded from vcm. A plain degenerated pair cannot pass the
   intrinsic gain of its own device (about 24 for sg13_lv nmos at L = 1 um), and the fold gives gm/go
-  of 153 to 322 on the trim bench over the four corners (run 36). The input lag
+  of 153 to 322 on the trim bench over the four corners (run 37). The input lag
   network of the first circuit is gone; a single 10 kohm rppd into each gate now lags every unit
   about 0.5 deg, which cancels the lead that the drawn trim legs' wiring adds to the gyrator's
   units.
@@ -233,7 +233,7 @@ These points differ from the plan and are kept in the cells and benches:
   bias vbpc come from the bias cell.
 - The ladder capacitors are set with the extracted gyrator in the filter, and the typical mid code
   peaks near 4.16 MHz, so that the trim's end codes sit on either side of the corner spread. The
-  fast corner holds code 0000, whose peak at 27 C lies 1.60 % under the search target (run 36). At
+  fast corner holds code 0000, whose peak at 27 C lies 1.60 % under the search target (run 37). At
   more than about 1.8 % the search would take code 0001 there, and the +3 % drift at -40 C would
   carry the held peak past 4.24 MHz (Design failures, Split trim legs on the drawn unit).
 - The trim search keeps the code whose peak at 27 C and 1.2 V is nearest 4.06 MHz. It runs the
